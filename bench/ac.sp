@@ -1,0 +1,35 @@
+boslf ac response after trim
+* ----------------------------------------------------------------------------
+* ac.sp  cutoff, passband and 40 kHz attenuation after trim
+* ----------------------------------------------------------------------------
+
+vin      src   0     dc 0.33 ac 1
+.include $ROOT/bench/fixture.inc
+xcload   out   0     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2 pF sampling load
+
+.save v(out)
+.include $ROOT/bench/trim_search.inc
+
+.control
+
+ac dec 100 10 100k
+
+* reference levels
+meas ac gain_dc_db find vdb(out) at=10
+let target = gain_dc_db - 3
+meas ac f3db when vdb(out)=$&target fall=1 > /dev/null
+meas ac gain_40k_db find vdb(out) at=40e3 > /dev/null
+
+* deviation from the 10.0 kHz Butterworth, normalised to DC
+let butterworth_db = -10 * log10(1 + (real(frequency) / 10e3) ^ 8)
+let deviation = abs(vdb(out) - gain_dc_db - butterworth_db)
+meas ac passband_dev_db max deviation from=10 to=5e3
+
+let f3db_khz = f3db / 1e3
+let atten_40k_db = gain_dc_db - gain_40k_db
+echo "f3db_khz = $&f3db_khz"
+echo "atten_40k_db = $&atten_40k_db"
+echo "code = $trim_code"
+
+.endc
+.end

@@ -1,0 +1,23 @@
+boslf function from power-up, sampled by the ADC
+* ----------------------------------------------------------------------------
+* function.sp  1 kHz gain of the held samples after trim
+* ----------------------------------------------------------------------------
+
+vin      src   0     dc 0.33 ac 1 sin(0.33 0.06 1k)
+.include $ROOT/bench/fixture.inc
+.include $ROOT/bench/adc_sampler.inc
+xadc     out   cs    vdd   0     adc_sampler
+
+.save v(out) v(src) v(cs) v(xadc.phis)
+.include $ROOT/bench/trim_search.inc
+
+.control
+
+* power-up from zero with a 10 us ramp, samples from 1.2 ms on
+alter @vsupply[pwl] = [ 0 0 10u $trim_vcorner ]
+tran 0.2u 4.2m 0 0.5u uic
+wrdata function.txt v(src) v(cs) v(xadc.phis)
+echo "code = $trim_code"
+
+.endc
+.end

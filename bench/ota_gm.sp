@@ -1,0 +1,54 @@
+boslf_ota transconductance at the reset code
+* ----------------------------------------------------------------------------
+* ota_gm.sp  OTA transconductance and degeneration factor
+* ----------------------------------------------------------------------------
+
+.include $ROOT/bench/bias_chain.inc
+xbuffer  vbuf  vbufout ibuf vdd 0  boslf_buffer                      $ the reference's own load
+vbuf     vbuf  0     dc 0.33
+
+* inputs at 0.33 V, output held at 0.33 V
+vinp     inp   0     dc 0.33  ac 0.5
+vinn     inn   0     dc 0.33  ac 0.5 180
+vout     out   0     dc 0.33
+
+xdut     inp inn out vbp vdd 0 boslf_ota
+
+.control
+
+* reset code
+op
+let gm     = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[gm]
+let id     = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[id])
+let rleg   = (v(xdut.tail) - v(xdut.src1)) / id
+let x_degeneration = gm * rleg
+let itail_na = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id]) * 1e9
+let gm_us  = gm * 1e6
+let gm_over_id = gm / id
+echo "gm_us = $&gm_us"
+echo "gm_over_id = $&gm_over_id"
+echo "x_degeneration = $&x_degeneration"
+echo "itail_na = $&itail_na"
+ac lin 1 10 10
+let gm_eff_us = mag(i(vout)) * 1e6
+echo "gm_eff_us = $&gm_eff_us"
+
+* trim extremes, codes 0 and 15
+alter vt3 dc = 0
+ac lin 1 10 10
+let gm_eff_code0_us = mag(i(vout)) * 1e6
+echo "gm_eff_code0_us = $&gm_eff_code0_us"
+set gm_code0 = "$&gm_eff_code0_us"
+let supply = @vsupply[dc]
+alter vt0 dc = $&supply
+alter vt1 dc = $&supply
+alter vt2 dc = $&supply
+alter vt3 dc = $&supply
+ac lin 1 10 10
+let gm_eff_code15_us = mag(i(vout)) * 1e6
+echo "gm_eff_code15_us = $&gm_eff_code15_us"
+let gm_span = gm_eff_code15_us / $gm_code0
+echo "gm_span = $&gm_span"
+
+.endc
+.end

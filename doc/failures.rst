@@ -1,0 +1,143 @@
+==============
+boslf failures
+==============
+
+Each entry is a design or bench failure met while building the first
+transistor-level circuit, with its cause and the fix taken. Figures are from
+the schematic. Entries marked open still stand.
+
+1. Integrators
+==============
+
+1.1 Low gm/I of the input pair
+   An input pair of W/L 48/1 gave gm/I of 21.4 at 70 nA, so x = gm R/2 was
+   0.74 and Gm 0.81 uS. The slope factor of pfet_01v8 at this current is
+   larger than the plan assumed (n UT near 41 mV). The pair was changed to
+   W/L 100/0.5, where gm/I is 24.5 and the gate load lower. x is 0.84 at the
+   reset code, not 1.0, and the capacitors are sized to the measured Gm of
+   0.912 uS.
+
+1.2 Pair not in deep weak inversion
+   An inversion coefficient below 0.05 is not reached at a usable size, and
+   gm/I falls 9% from code 0 to code 15. The Gm span is 1.62 against the
+   1.64 of the plan. The trim still covers the simulated spread at 27 C
+   (``trim`` bench, codes 15 and 0 at slow and fast), so A and B were kept.
+
+1.3 Mirror pole raised the cutoff
+   A mirror of W/L 4/16 put about 1 pF on its diode node, with a pole near
+   0.2 MHz, and its excess phase raised the cutoff 3.7% above tau Gm sizing.
+   The mirror was changed to W/L 2/8 (pole near 0.5 MHz) and the remaining
+   +1.2% is absorbed in the capacitors.
+
+1.4 Buffer input counted as 0.3 pF on v4
+   C4 was first sized with 0.3 pF of buffer input on v4. The buffer's
+   follower is bootstrapped by its own source and adds only 3 fF, so C4 was
+   short by 0.3 pF. Its trimmed plate was enlarged by 0.3 pF, which took the
+   passband deviation at tt from 0.041 dB to 0.012 dB (``ac`` bench).
+
+2. Bias and trim DAC
+====================
+
+2.1 NMOS mirror ratio moved with its drain
+   The output conductance of nfet_01v8 is about 11%/V even at L = 20 in weak
+   inversion, so plain units gave 146 nA at code 8 and a ratio that moved
+   with vbp and the supply. Every unit is now self-cascoded (a wide device on
+   the same gate), giving 140.3 nA and 0.2% over vbp from 0.9 V to 1.5 V.
+
+2.2 False supply current in a transient
+   Trapezoidal integration reported a bias supply current of 97 nA to 204 nA,
+   depending on the time step, against 150 nA at DC. The start-up bench of the
+   bias uses gear integration.
+
+2.3 Start-up released too early
+   A diode-chain pull-up against a pull-down driven from the NMOS gate let go
+   at a few percent of the final current, and the loop then crept up for
+   0.4 ms to 1 ms while nA currents charged large gates. The start-up now
+   compares a quarter copy of the diode side with an eighth copy of the K
+   side and stays on while the loop is still growing.
+
+2.4 Kick too strong
+   A kick near 1 uA pulled the K side's source well below vdd through R_b and
+   the loop undershot. The kick device is now W/L 0.02.
+
+2.5 Slow DAC gate line
+   The 44 nA input alone took 270 us at tt to charge the gates of 84 units
+   of 100 um2. A switched boost in the bias block drives the line until it
+   reaches about a third of its final current, and draws nothing after.
+
+2.6 Cascode on the K side stopped start-up
+   A cascode on the K side starved it at low current, and the loop stayed at
+   zero at 0 C and 27 C. The cascode was removed.
+
+2.7 Start-up detector not scaled with the pair
+   After the pair was resized, the quarter copy in the detector was not, and
+   the start-up never fired. The copy is now derived from the pair device.
+
+3. Output buffer
+================
+
+3.1 Loop gain read low
+   A 1 MH loop-break inductor is only 6 MOhm at 1 Hz against the high
+   impedance at X, so a 45 dB loop read 28 dB. The breaks use 1 TH.
+
+3.2 Phase margin overstated
+   A break at the shunt's gate left the path from X to the source gate closed
+   and read 65 degrees where the true margin was 36 degrees. The loop is now
+   broken at the follower's drain, a current output, which opens both paths.
+
+3.3 Slow recovery of node X
+   With plain grounded compensation the sink discharged X during slewing and
+   X recovered only at the difference current over its capacitance, leaving
+   28 mV of settling error. Part of the compensation now couples X to the
+   source gate (slew boost), and the grounded part has a series resistor.
+
+3.4 Sampling tail (open)
+   The held sample still differs from the DC output by 1.6 mV at tt and
+   2.3 mV at slow (``sample`` bench). The coupled source-gate node relaxes
+   slowly after each acquisition, and its current at X must come through the
+   follower. A clamp on X in place of the coupling, or a separate slow gate
+   for the boost device, are the candidate fixes.
+
+4. Noise
+========
+
+4.1 Bias noise through the buffer (open)
+   The output noise at tt is 99 uV, of which 70 uV is bias-core noise. The
+   buffer's follower current is mirrored from the bias, so the relative noise
+   of the bias current reaches the output as n UT times that noise through
+   the follower's V_SG. The binding 150 uV limit is met at every corner, and
+   the 100 uV stretch row is missed at fast (104 uV). A larger bias-core
+   current, or a low-pass on the buffer's reference gate that still settles
+   within the start-up limit, is the next step.
+
+4.2 Shot noise of the buffer reference
+   The buffer alone gives 33 uV against the 20 uV of the plan, because the
+   shot noise of its 50 nA reference does not fall with device size.
+
+5. Benches
+==========
+
+5.1 Noise analysis with a save list
+   A ``.save`` line left the noise analysis without data. The noise bench
+   saves everything.
+
+5.2 Start-up settled before the ramp ended
+   With a 1 ms ramp the output is within 2 mV before the supply has finished
+   rising, and the settling time read negative. It now counts as zero, and
+   the absolute settling time is printed beside it.
+
+5.3 Trim bench ran at 27 C only
+   The code search runs at 27 C and 1.8 V by definition, so the trim bench
+   made no analysis at its corner. It now also measures the trimmed cutoff at
+   the corner's own supply and temperature (``f3db_corner_khz``).
+
+5.4 Loop break on a port node
+   A node that is a port of a subcircuit takes its parent's name, so
+   ``xdut.xcore.v4`` made a new floating node and the operating point was
+   singular. The break uses ``xdut.v4``.
+
+5.5 ngspice control language
+   Vectors made after an analysis vanish when the next analysis starts a new
+   plot, so values that must survive are kept in ``set`` variables. The
+   ``shell`` command strips quotes and ``$``, so commands are wrapped in
+   ``sh -c``.
