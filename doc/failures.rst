@@ -4,7 +4,9 @@ boslf failures
 
 Each entry is a design or bench failure met while building the first
 transistor-level circuit, with its cause and the fix taken. Figures are from
-the schematic. Entries marked open still stand.
+schematic simulations, from the bench named with them or, where none is named,
+from block runs made while sizing that are not kept. Entries marked open still
+stand.
 
 1. Integrators
 ==============

@@ -20,95 +20,95 @@ cw4  v4  vss  100f  $ estimated wire load, OTA and capacitor array routing
 
 * C1, 22.47 pF node total less 0.18 pF parasitic
 xc1u01   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
-xc1u02   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u03   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u04   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u05   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u06   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u07   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u08   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u09   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u10   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u11   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u12   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u13   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u14   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u15   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u16   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u17   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u18   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u19   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u20   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u21   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u22   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u23   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u24   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u25   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u26   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc1u27   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+xc1u02   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u03   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u04   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u05   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u06   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u07   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u08   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u09   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u10   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u11   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u12   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u13   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u14   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u15   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u16   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u17   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u18   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u19   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u20   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u21   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u22   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u23   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u24   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u25   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u26   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc1u27   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc1t     v1  vss  sky130_fd_pr__cap_mim_m3_1  w=13.43  l=13.43  $ trimmed plate, 0.369 pF
 
 * C2, 23.15 pF node total less 0.22 pF parasitic
 xc2u01   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
-xc2u02   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u03   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u04   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u05   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u06   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u07   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u08   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u09   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u10   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u11   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u12   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u13   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u14   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u15   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u16   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u17   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u18   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u19   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u20   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u21   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u22   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u23   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u24   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u25   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u26   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u27   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc2u28   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+xc2u02   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u03   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u04   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u05   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u06   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u07   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u08   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u09   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u10   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u11   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u12   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u13   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u14   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u15   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u16   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u17   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u18   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u19   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u20   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u21   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u22   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u23   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u24   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u25   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u26   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u27   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc2u28   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc2t     v2  vss  sky130_fd_pr__cap_mim_m3_1  w=9.88  l=9.88  $ trimmed plate, 0.201 pF
 
 * C3, 15.89 pF node total less 0.22 pF parasitic
 xc3u01   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
-xc3u02   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u03   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u04   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u05   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u06   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u07   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u08   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u09   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u10   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u11   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u12   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u13   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u14   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u15   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u16   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u17   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u18   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc3u19   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+xc3u02   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u03   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u04   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u05   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u06   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u07   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u08   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u09   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u10   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u11   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u12   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u13   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u14   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u15   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u16   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u17   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u18   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc3u19   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc3t     v3  vss  sky130_fd_pr__cap_mim_m3_1  w=11.02  l=11.02  $ trimmed plate, 0.250 pF
 
 * C4, 5.62 pF node total less 0.21 pF parasitic
 * The buffer's follower is bootstrapped by its source, so it adds only 3 fF to v4.
 xc4u01   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
-xc4u02   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc4u03   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc4u04   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc4u05   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xc4u06   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+xc4u02   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc4u03   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc4u04   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc4u05   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
+xc4u06   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc4t     v4  vss  sky130_fd_pr__cap_mim_m3_1  w=16.19  l=16.19  $ trimmed plate, 0.534 pF
 
 .ends boslf_core

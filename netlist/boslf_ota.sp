@@ -15,16 +15,16 @@ xmp2    out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=100  l=0.5  ad=
 
 * degeneration legs, R/2 = 500 kOhm each
 * 0.69 x 211 um: 100 kOhm unit, shared with the mirror resistors
-xrd1a   src1   leg1a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd1b   leg1a  leg1b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd1c   leg1b  leg1c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd1d   leg1c  leg1d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd1e   leg1d  tail   vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd2a   src2   leg2a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd2b   leg2a  leg2b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd2c   leg2b  leg2c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd2d   leg2c  leg2d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrd2e   leg2d  tail   vss    sky130_fd_pr__res_high_po  w=0.69  l=211
+xrd1a   src1   leg1a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd1b   leg1a  leg1b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd1c   leg1b  leg1c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd1d   leg1c  leg1d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd1e   leg1d  tail   vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd2a   src2   leg2a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd2b   leg2a  leg2b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd2c   leg2b  leg2c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd2d   leg2c  leg2d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrd2e   leg2d  tail   vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 
 * mirror load
 * W/L 2/8: moderate inversion; 16 um2 keeps the mirror pole near 0.5 MHz
@@ -34,19 +34,19 @@ xmn2    out    drive  mir2   vss    sky130_fd_pr__nfet_01v8    w=2  l=8  ad=0.58
 
 * mirror source resistors, 700 kOhm each, 49 mV at 70 nA
 * 0.69 x 211 um: 100 kOhm unit
-xrm1a   mir1   mir1a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm1b   mir1a  mir1b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm1c   mir1b  mir1c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm1d   mir1c  mir1d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm1e   mir1d  mir1e  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm1f   mir1e  mir1f  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm1g   mir1f  vss    vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm2a   mir2   mir2a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm2b   mir2a  mir2b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm2c   mir2b  mir2c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm2d   mir2c  mir2d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm2e   mir2d  mir2e  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm2f   mir2e  mir2f  vss    sky130_fd_pr__res_high_po  w=0.69  l=211
-xrm2g   mir2f  vss    vss    sky130_fd_pr__res_high_po  w=0.69  l=211
+xrm1a   mir1   mir1a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm1b   mir1a  mir1b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm1c   mir1b  mir1c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm1d   mir1c  mir1d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm1e   mir1d  mir1e  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm1f   mir1e  mir1f  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm1g   mir1f  vss    vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm2a   mir2   mir2a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm2b   mir2a  mir2b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm2c   mir2b  mir2c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm2d   mir2c  mir2d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm2e   mir2d  mir2e  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm2f   mir2e  mir2f  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm2g   mir2f  vss    vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 
 .ends boslf_ota
