@@ -5,11 +5,14 @@
 PYTHON   ?= python3
 VENV     := .venv
 CONFIG   := signoff/boslf.toml
-BENCHES  := ac noise thd offset supply trim function startup stability ota buffer
+BENCHES  := ac noise thd offset supply trim function startup stability ota buffer range sample dac bias
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv synthesis sim test pytest signoff clean
+CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc
+CROSSING_BENCHES := ac noise thd supply startup stability buffer range
+
+.PHONY: all venv synthesis sim crossings trim-mismatch test pytest signoff clean
 
 all: venv
 
@@ -37,6 +40,22 @@ sim: venv
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 	@cat build/signoff/boslf.sim.*/spec/table.md
+
+# Corners crossed against the sign-off ones, outside CI
+crossings: venv
+	@failed=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner \
+	      --out build/crossings/$$corner.$$bench || failed=$$((failed + 1)); \
+	  done; \
+	done; \
+	echo "crossings: $$failed bench runs missed a row or failed"; \
+	test $$failed -eq 0
+
+# Trim steps over 30 fixed-seed mismatch samples at tt, outside CI
+trim-mismatch: venv
+	signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/trim_mismatch
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -68,6 +68,8 @@ The untrimmed cutoff spans 7.92 kHz to 13.09 kHz over the process corners, a rat
 
 The rows of the model, the trim register and its flow, and the area of the drawn core are not measured yet and stand in `signoff/pending`. The 100 uV noise stretch row is missed at fast.
 
+Corners that cross the sign-off pairings were run once outside CI with `make crossings`, and the trim steps over 30 mismatch samples with `make trim-mismatch`. Their results are in `doc/crossings.rst`. Two cases miss there and are listed as pending. At ss with low R and C the cutoff after trim is 10.59 kHz, and at code 15 and 70 C with high R the DC gain at the bottom of the input range falls to 0.922. Under mismatch, 4 of 30 samples step more than 3.5% between adjacent codes.
+
 Block figures that no row holds come from `signoff sim signoff/boslf.toml BENCH --corner tt` (schematic), as `make sim` runs them. The `ota` bench gives gm = 1.687 uS for one input device at 69.6 nA (gm/I = 24.5), x = gm R/2 = 0.843 and Gm = 0.911 uS at code 8, and Gm from 0.706 uS (code 0) to 1.146 uS (code 15), a span of 1.622. The `sample` bench gives a held sample within 1.6 mV of the DC output at tt, with the capacitor reset to 0.8 V and 1.0 V on alternate samples. The `thd` bench gives -65.1 dB at v4 against -65.0 dB at out at tt, so the ladder sets the distortion.
 
 The output noise at tt splits by block as follows (root sum of squares, 10 Hz to 20 kHz, `noise` bench).
@@ -107,6 +109,6 @@ The folders are laid out as below.
 | `boslf/` | synthesis module (leap-frog time constants, N_H and N_G recursions, budgets) and the waveform measurements |
 | `tests/` | pytest tests, written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and failure notes |
+| `doc/` | design review, failure notes and the crossed corners |
 
 The synthesis follows "Synthesis of Leap-Frog Multiple-Loop Feedback OTA-C Filters" (Sun), sections II.A and II.B.
