@@ -1,10 +1,8 @@
 * ----------------------------------------------------------------------------
 * adc_sampler.inc  ADC input: 2 pF sampled at 80 kS/s
 * ----------------------------------------------------------------------------
-* Tracks out on cs for the first 6.25 us of each 12.5 us, holds it for
-* conversion, then resets cs to the ADC reference (0.8 V and 1.0 V on alternate
-* samples) before the next acquisition. Clock edges are 2 ns, buffered by kit
-* inverters from the deck's supply.
+* The capacitor is reset to the ADC reference between acquisitions, 0.8 V and
+* 1.0 V on alternate samples, so that a slow buffer shows in every sample.
 
 .subckt adc_sampler in cs vdd vss
 xns   in   phis   cs   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch, 10 kOhm at 0.5 V overdrive

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * fixture.inc  boslf with its source, supply and trim pins
 * ----------------------------------------------------------------------------
-* The deck names its input source vin (from node src, with ac 1) and its load
-* on out. The code pins start at the reset code 8.
+* The deck must name its input source vin, from node src with ac 1, for the
+* trim search.
 
 .include $ROOT/netlist/boslf_core.sp
 .include $ROOT/netlist/boslf.sp

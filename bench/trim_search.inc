@@ -1,9 +1,8 @@
 * ----------------------------------------------------------------------------
 * trim_search.inc  trim code search at 27 C and 1.8 V
 * ----------------------------------------------------------------------------
-* Needs the bench's supply vsupply, code sources vt0 to vt3, input source vin
-* (ac 1) and the output node out. Leaves trim_code, trim_f3db_untrimmed_khz and
-* trim_step_max_pct set, the chosen code applied and the corner restored.
+* The search alters vsupply and vt0 to vt3 and reads vdb(out), so a deck that
+* includes it must keep those names and save v(out).
 
 .control
 

@@ -1,12 +1,7 @@
 # ----------------------------------------------------------------------------
 # measure.py  THD and sampled gain from bench waveforms
 # ----------------------------------------------------------------------------
-"""Figures that the benches compute from waveforms written by ngspice's wrdata.
-
-Run as a bench's post script, ``python3 -m boslf.measure thd`` or
-``python3 -m boslf.measure function``; it reads its file from $SIGNOFF_DIR and
-prints ``name = value`` lines.
-"""
+"""Bench figures computed from files that ngspice writes in $SIGNOFF_DIR."""
 
 import os
 import sys
