@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py  THD and sampled gain from bench waveforms
+# measure.py  THD, sampled gain and noise split for benches
 # ----------------------------------------------------------------------------
 """Bench figures computed from files that ngspice writes in $SIGNOFF_DIR."""
 

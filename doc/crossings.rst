@@ -131,17 +131,20 @@ The cutoff moves with temperature by +0.9% at 0 C and -2.1% at 70 C against
 27 C at tt (``trim`` bench with ``--at temp=0,70``), 3.0% over the range
 against the 2.3% of the plan.
 
-The untrimmed cutoff at slow_low_rc is 13.52 kHz, above the 13.09 kHz of the
-fast corner, because the transistors move the cutoff as well as R and C. Code 0
-then leaves 10.35 kHz at 27 C, and the cold end reads 10.59 kHz. The spread
-that the trim must cover is therefore wider than the kit's R x C spread, and
-the trim range and the cutoff's temperature coefficient must both be reworked
-when the corners are closed.
+The untrimmed cutoff at slow_low_rc is 13.52 kHz at 27 C and 1.8 V
+(``signoff sim bench/crossings.toml trim --corner slow_low_rc``), above the
+13.09 kHz of the fast corner, because the transistors move the cutoff as well
+as R and C. The search then stops at code 0, the lowest it has, and the cold
+end reads 10.59 kHz. The spread that the trim must cover is therefore wider
+than the kit's R x C spread, and the trim range and the cutoff's temperature
+coefficient must both be reworked when the corners are closed.
 
 At code 15 and 70 C with high R, the mirror under each OTA's output runs out of
 drain voltage at the bottom of the input range, and the DC gain at 0.21 V falls
-to 0.922. THD at 0.28 V common mode is then -47 dB, still inside the -40 dB
-limit.
+to 0.922. A copy of the ``range`` deck at slow_hot, with an operating point at
+0.21 V added, reads a V_DS of 0.124 V to 0.135 V on the mirror output devices
+of OTA1, OTA2 and OTA4, against about 4 UT (0.118 V) at 70 C. THD at 0.28 V
+common mode is then -47 dB, still inside the -40 dB limit.
 
 Over 30 fixed-seed mismatch samples at tt (``make trim-mismatch``), the
 largest step between adjacent codes ranges from 3.29% to 3.54%, and 4 of the

@@ -150,14 +150,15 @@ stand.
 6.1 Trim range short of the crossed spread (open)
    At ss with low R and C, 1.62 V and 0 C the cutoff after trim is 10.59 kHz,
    above the 10.5 kHz limit. The untrimmed cutoff there is 13.52 kHz, beyond
-   what code 0 can pull down, and the cold end adds 0.9%. The transistors move
-   the cutoff by about 3% on top of the R x C spread. The details are in
-   ``doc/crossings.rst``.
+   what code 0 can pull down, and the cutoff rises about 0.9% from 27 C to
+   0 C (tt, ``trim`` bench). The transistors move the cutoff by about 3% on top
+   of the R x C spread. The details are in ``doc/crossings.rst``.
 
 6.2 Mirror headroom at code 15 and 70 C (open)
    At slow_hot and fast_high_rc the DC gain at a 0.21 V input falls to 0.922.
    The mirror's source-resistor drop grows with the code-15 current and the
-   high-R corner, and the output device leaves saturation. A smaller source
+   high-R corner, and the output devices are left with 0.124 V to 0.135 V of
+   V_DS, about 4 UT at 70 C. A smaller source
    resistor trades this against mirror noise and offset.
 
 6.3 Trim steps under mismatch (open)
