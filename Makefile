@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc
 CROSSING_BENCHES := ac noise thd supply startup stability buffer range
 
-.PHONY: all venv synthesis sim crossings trim-mismatch test pytest signoff clean
+.PHONY: all venv synthesis sim crossings trim-mismatch f3db-mismatch test pytest signoff clean
 
 all: venv
 
@@ -56,6 +56,18 @@ crossings: venv
 # Trim steps over 30 fixed-seed mismatch samples at tt, outside CI
 trim-mismatch: venv
 	signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/trim_mismatch
+
+# Trimmed cutoff over 30 fixed-seed mismatch samples at tt and the crossed extremes
+F3DB_CORNERS := tt slow_low_rc fast_high_rc
+
+f3db-mismatch: venv
+	@failed=0; \
+	for corner in $(F3DB_CORNERS); do \
+	  signoff sim bench/mismatch.toml ac --corner $$corner --samples 30 \
+	    --out build/f3db_mismatch/$$corner || failed=$$((failed + 1)); \
+	done; \
+	echo "f3db-mismatch: $$failed corners missed a row or failed"; \
+	test $$failed -eq 0
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

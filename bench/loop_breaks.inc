@@ -5,10 +5,10 @@
 * drain is a current output, so the buffer loop is driven by a current into X
 * and read as the current that returns through the follower.
 
-* damped integrator: OTA4 output to its inverting input, with v3 held at AC
+* damped integrator: core output v4 to its damping input, with v3 held at AC
 * ground for the loop on its own (cv3 is made negligible for the ladder)
-lota      xdut.v4           xdut.xcore.inn4  1t
-cota      xdut.xcore.inn4   otadrive         1
+lota      xdut.v4           xdut.inn4        1t
+cota      xdut.inn4         otadrive         1
 vota      otadrive          0                dc 0 ac 0
 cv3       xdut.xcore.v3     0                1
 

@@ -25,13 +25,34 @@ let x_degeneration = gm * rleg
 let itail_na = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id]) * 1e9
 let gm_us  = gm * 1e6
 let gm_over_id = gm / id
+
+* shares of the tail current
+let idac = 0
+let idac = idac + abs(@m.xbias.xqo0.msky130_fd_pr__pfet_01v8[id])
+let idac = idac + abs(@m.xbias.xqo1.msky130_fd_pr__pfet_01v8[id])
+let idac = idac + abs(@m.xbias.xqo2.msky130_fd_pr__pfet_01v8[id])
+let idac = idac + abs(@m.xbias.xqo3.msky130_fd_pr__pfet_01v8[id])
+let idac = idac + abs(@m.xbias.xqo4.msky130_fd_pr__pfet_01v8[id])
+let idac = idac + abs(@m.xbias.xqo5.msky130_fd_pr__pfet_01v8[id])
+let idac = idac + abs(@m.xbias.xqo6.msky130_fd_pr__pfet_01v8[id])
+let idiode = abs(@m.xdac.xpout.msky130_fd_pr__pfet_01v8[id])
+let itail = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id])
+let idac_na = idac * 1e9
+let dac_ratio = idiode / idac
+let tail_ratio = itail / idiode
+echo "idac_na = $&idac_na"
+echo "dac_ratio = $&dac_ratio"
+echo "tail_ratio = $&tail_ratio"
+set tail_current = "$&itail_na"
 echo "gm_us = $&gm_us"
 echo "gm_over_id = $&gm_over_id"
 echo "x_degeneration = $&x_degeneration"
 echo "itail_na = $&itail_na"
 ac lin 1 10 10
 let gm_eff_us = mag(i(vout)) * 1e6
+let gm_per_tail = gm_eff_us / $tail_current
 echo "gm_eff_us = $&gm_eff_us"
+echo "gm_per_tail = $&gm_per_tail"
 
 * trim extremes, codes 0 and 15
 alter vt3 dc = 0

@@ -9,12 +9,12 @@ xcload   out   0     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2 pF samplin
 
 .control
 
-* Both loops close inside the IP, so the deck as simulated is copied with OTA4's
-* inverting input moved to a new node inn4 and the buffer follower's drain moved
+* Both loops close inside the IP, so the deck as simulated is copied with the
+* core's damping input inn4 moved off v4 and the buffer follower's drain moved
 * to a new node xd. A grep that finds no such line leaves no copy, and the run
 * fails at the source below rather than measuring a closed loop.
 shell sh -c "grep -q '^xm1 x in out out ' cells.spice && sed -e 's/^xm1 x in out out /xm1 xd in out out /' cells.spice > cells_open.spice"
-shell sh -c "grep -q '^x4 *v3 *v4 *v4 ' run.sp && sed -n '1,/^\.control/p' run.sp | sed -e '/^\.control/d' -e 's/^\.include cells\.spice/.include cells_open.spice/' -e 's/^x4 *v3 *v4 *v4 /x4 v3 inn4 v4 /' > open_body.spice"
+shell sh -c "grep -q '^xcore *in *v4 *v4 ' run.sp && sed -n '1,/^\.control/p' run.sp | sed -e '/^\.control/d' -e 's/^\.include cells\.spice/.include cells_open.spice/' -e 's/^xcore *in *v4 *v4 /xcore in inn4 v4 /' > open_body.spice"
 shell sh -c "test -s cells_open.spice && test -s open_body.spice && cat open_body.spice $ROOT/bench/loop_breaks.inc > open.sp && echo .end >> open.sp"
 shell sh -c "test -s open.sp && grep -v '^xcload ' open.sp > open_noload.sp"
 
@@ -27,7 +27,7 @@ alter vt2 dc = $&supply
 alter vt3 dc = $&supply
 alter @vota[acmag] = 1
 ac dec 50 10 100meg
-let loop = -v(xdut.v4) / v(xdut.xcore.inn4)
+let loop = -v(xdut.v4) / v(xdut.inn4)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac ota_ugf when loop_db=0 fall=1 > /dev/null
@@ -40,7 +40,7 @@ echo "ota_ugf_khz = $&ota_ugf_khz"
 * the same break with the rest of the ladder acting
 alter cv3 = 1e-18
 ac dec 50 10 100meg
-let loop = -v(xdut.v4) / v(xdut.xcore.inn4)
+let loop = -v(xdut.v4) / v(xdut.inn4)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac ladder_ugf when loop_db=0 fall=1 > /dev/null

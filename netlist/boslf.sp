@@ -8,7 +8,7 @@ xbias    idac ibuf vdd vss                 boslf_bias
 xdac     idac vbp t0 t1 t2 t3 vdd vss      boslf_trim_dac
 
 * integrators and output
-xcore    in v4 vbp vdd vss                 boslf_core
+xcore    in v4 v4 vbp vdd vss              boslf_core
 xbuffer  v4 out ibuf vdd vss               boslf_buffer
 
 * estimated wire loads

@@ -1,13 +1,13 @@
 * ----------------------------------------------------------------------------
 * boslf_core.sp  leap-frog integrators on grounded MIM capacitors
 * ----------------------------------------------------------------------------
-.subckt boslf_core in v4 vbp vdd vss
+.subckt boslf_core in inn4 v4 vbp vdd vss
 
 * integrators
 x1  in  v2  v1  vbp  vdd  vss  boslf_ota
 x2  v1  v3  v2  vbp  vdd  vss  boslf_ota
 x3  v2  v4  v3  vbp  vdd  vss  boslf_ota
-x4  v3  v4  v4  vbp  vdd  vss  boslf_ota
+x4  v3  inn4  v4  vbp  vdd  vss  boslf_ota
 
 * Node totals are 1.0115 tau Gm with Gm = 0.912 uS measured at a 140 nA tail. The extra 1.2%
 * offsets the excess phase of the OTA mirror pole, which raises the cutoff.

@@ -5,7 +5,7 @@
 
 * tail
 * W/L 8/4: 1:1 copy of the trim DAC output diode
-xmtail  tail   vbp    vdd    vdd    sky130_fd_pr__pfet_01v8    w=8  l=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmtail  tail   vbp    vdd    vdd    sky130_fd_pr__pfet_01v8    w=16  l=8  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * input pair, each device in its own n-well tied to its source
 * W/L 200: weak inversion, gm/I near 24.5 at 70 nA; L 0.5 keeps the gate load near 0.11 pF
@@ -28,9 +28,9 @@ xrd2e   leg2d  tail   vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOh
 
 * mirror load
 * W/L 2/8: moderate inversion; 16 um2 keeps the mirror pole near 0.5 MHz
-xmn1    drive  drive  mir1   vss    sky130_fd_pr__nfet_01v8    w=2  l=8  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn1    drive  drive  mir1   vss    sky130_fd_pr__nfet_01v8    w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 * W/L 2/8: matched to xmn1
-xmn2    out    drive  mir2   vss    sky130_fd_pr__nfet_01v8    w=2  l=8  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn2    out    drive  mir2   vss    sky130_fd_pr__nfet_01v8    w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * mirror source resistors, 700 kOhm each, 49 mV at 70 nA
 * 0.69 x 211 um: 100 kOhm unit
@@ -38,15 +38,11 @@ xrm1a   mir1   mir1a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOh
 xrm1b   mir1a  mir1b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 xrm1c   mir1b  mir1c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 xrm1d   mir1c  mir1d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
-xrm1e   mir1d  mir1e  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
-xrm1f   mir1e  mir1f  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
-xrm1g   mir1f  vss    vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm1e   mir1d  vss    vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 xrm2a   mir2   mir2a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 xrm2b   mir2a  mir2b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 xrm2c   mir2b  mir2c  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 xrm2d   mir2c  mir2d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
-xrm2e   mir2d  mir2e  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
-xrm2f   mir2e  mir2f  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
-xrm2g   mir2f  vss    vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
+xrm2e   mir2d  vss    vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 
 .ends boslf_ota

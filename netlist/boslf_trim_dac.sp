@@ -18,7 +18,7 @@ xpi3      tb3    t3   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29  
 xni3      tb3    t3   vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ W/L 1: static inverter
 
 * output diode
-xpout     vbp    vbp  vdd     vdd  sky130_fd_pr__pfet_01v8 w=8   l=4   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ W 8 L 4: the OTA tail, copied 1:1
+xpout     vbp    vbp  vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=8   ad=4.64   as=4.64   pd=32.58  ps=32.58  $ W 8 L 4: the OTA tail, copied 1:1
 
 * input side, fixed
 xub0      xb0    iin  vss     vss  sky130_fd_pr__nfet_01v8 w=5   l=20  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ W/L 0.25, 100 um2: kit sigma_VT 0.34 mV, near 1% of current
