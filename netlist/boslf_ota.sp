@@ -4,7 +4,7 @@
 .subckt boslf_ota inp inn out vbp vdd vss
 
 * tail
-* W/L 8/4: 1:1 copy of the trim DAC output diode
+* W/L 16/8: 1:1 copy of the trim DAC output diode, 128 um2 for a 1.3% tail match
 xmtail  tail   vbp    vdd    vdd    sky130_fd_pr__pfet_01v8    w=16  l=8  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * input pair, each device in its own n-well tied to its source
@@ -27,12 +27,13 @@ xrd2d   leg2c  leg2d  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOh
 xrd2e   leg2d  tail   vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 
 * mirror load
-* W/L 2/8: moderate inversion; 16 um2 keeps the mirror pole near 0.5 MHz
+* W/L 4/4, 16 um2: weak inversion, so the output device stays saturated with
+* 0.14 V across it at a 0.21 V input, code 15 and 70 C
 xmn1    drive  drive  mir1   vss    sky130_fd_pr__nfet_01v8    w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-* W/L 2/8: matched to xmn1
+* W/L 4/4: matched to xmn1
 xmn2    out    drive  mir2   vss    sky130_fd_pr__nfet_01v8    w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* mirror source resistors, 700 kOhm each, 49 mV at 70 nA
+* mirror source resistors, 500 kOhm each, 35 mV at 70 nA
 * 0.69 x 211 um: 100 kOhm unit
 xrm1a   mir1   mir1a  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
 xrm1b   mir1a  mir1b  vss    sky130_fd_pr__res_high_po  w=0.69  l=211  $ 100 kOhm unit
