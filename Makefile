@@ -2,17 +2,18 @@
 # Makefile  boslf build, benches and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON   ?= python3
-VENV     := .venv
-CONFIG   := signoff/boslf.toml
-BENCHES  := ac noise thd offset supply trim function startup stability ota buffer range sample dac bias
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+VENV       := .venv
+CONFIG     := signoff/boslf.toml
+BENCHES    := ac noise thd offset supply trim function startup stability ota buffer range sample dac bias
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc
 CROSSING_BENCHES := ac noise thd supply startup stability buffer range
 
-.PHONY: all venv synthesis sim crossings trim-mismatch f3db-mismatch test pytest signoff clean
+.PHONY: all venv synthesis sim crossings trim-mismatch f3db-mismatch layout layout-png test pytest signoff clean
 
 all: venv
 
@@ -70,13 +71,26 @@ f3db-mismatch: venv
 	test $$failed -eq 0
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# klayout.db lives in the EDA Python, not in the project's venv
+layout:
+	$(PYTHON_EXE) layout/boslf_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/boslf_core_png.py
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+# The drawn core first, then the whole filter on its extraction
+signoff: venv layout
+	signoff run signoff/boslf_core.toml
 	signoff run $(CONFIG)
 	@echo "pending rows:"; cat signoff/pending
 

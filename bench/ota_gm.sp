@@ -3,6 +3,7 @@ boslf_ota transconductance at the reset code
 * ota_gm.sp  OTA transconductance and degeneration factor
 * ----------------------------------------------------------------------------
 
+.include $ROOT/netlist/boslf_ota.sp
 .include $ROOT/bench/bias_chain.inc
 xbuffer  vbuf  vbufout ibuf vdd 0  boslf_buffer                      $ the reference's own load
 vbuf     vbuf  0     dc 0.33

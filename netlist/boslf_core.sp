@@ -12,12 +12,6 @@ x4  v3  inn4  v4  vbp  vdd  vss  boslf_ota
 * Node totals are 1.0115 tau Gm with Gm = 0.912 uS measured at a 140 nA tail. The extra 1.2%
 * offsets the excess phase of the OTA mirror pole, which raises the cutoff.
 
-* estimated wire loads
-cw1  v1  vss  100f  $ estimated wire load, OTA and capacitor array routing
-cw2  v2  vss  100f  $ estimated wire load, OTA and capacitor array routing
-cw3  v3  vss  100f  $ estimated wire load, OTA and capacitor array routing
-cw4  v4  vss  100f  $ estimated wire load, OTA and capacitor array routing
-
 * C1, 22.47 pF node total less 0.18 pF parasitic
 xc1u01   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
 xc1u02   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
