@@ -19,11 +19,11 @@ xdac  idac vbp vss vss vss vdd vdd vss boslf_trim_dac
 * buffer diode stand-in for the ibuf load
 xbufd ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* four OTA tail stand-ins, W 8 L 4 on vbp, each into a 0.3 V load
-xt1   l1    vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2   l2    vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt3   l3    vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt4   l4    vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* four OTA tail stand-ins, W 16 L 8 on vbp, each into a 0.3 V load
+xt1   l1    vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt2   l2    vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt3   l3    vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt4   l4    vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vl1   l1    0  0.3
 vl2   l2    0  0.3
 vl3   l3    0  0.3
