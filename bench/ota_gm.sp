@@ -23,7 +23,7 @@ let gm     = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[gm]
 let id     = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[id])
 let rleg   = (v(xdut.tail) - v(xdut.src1)) / id
 let x_degeneration = gm * rleg
-let itail_na = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id]) * 1e9
+let itail_na = (abs(@m.xdut.xmtailb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmtaild.msky130_fd_pr__pfet_01v8[id])) * 1e9
 let gm_us  = gm * 1e6
 let gm_over_id = gm / id
 
@@ -36,8 +36,8 @@ let idac = idac + abs(@m.xbias.xqo3.msky130_fd_pr__pfet_01v8[id])
 let idac = idac + abs(@m.xbias.xqo4.msky130_fd_pr__pfet_01v8[id])
 let idac = idac + abs(@m.xbias.xqo5.msky130_fd_pr__pfet_01v8[id])
 let idac = idac + abs(@m.xbias.xqo6.msky130_fd_pr__pfet_01v8[id])
-let idiode = abs(@m.xdac.xpout.msky130_fd_pr__pfet_01v8[id])
-let itail = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id])
+let idiode = abs(@m.xdac.xpoutb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac.xpoutd.msky130_fd_pr__pfet_01v8[id])
+let itail = abs(@m.xdut.xmtailb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmtaild.msky130_fd_pr__pfet_01v8[id])
 let idac_na = idac * 1e9
 let dac_ratio = idiode / idac
 let tail_ratio = itail / idiode

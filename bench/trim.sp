@@ -15,6 +15,14 @@ echo "f3db_untrimmed_khz = $trim_f3db_untrimmed_khz"
 echo "code = $trim_code"
 echo "step_max_pct = $trim_step_max_pct"
 
+* cutoff at every code
+let code = 0
+while code < 16
+  let f3db_code = trim_f3db_khz[code]
+  echo f3db_code{$&code}_khz = $&f3db_code
+  let code = code + 1
+end
+
 * trimmed cutoff at the corner's own supply and temperature
 ac dec 100 10 100k
 meas ac gain_dc find vdb(out) at=10 > /dev/null

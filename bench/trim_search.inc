@@ -22,6 +22,11 @@ set trim_previous = 0
 set trim_step_max_pct = 0
 set trim_f3db_untrimmed_khz = 0
 
+* cutoff of every code
+* The vector is made in the const plot, so that destroy all leaves it in place.
+setplot const
+let trim_f3db_khz = vector(16)
+
 repeat 16
   let trim_c = $trim_index
   let trim_b3 = floor(trim_c / 8)
@@ -57,6 +62,7 @@ repeat 16
     end
   end
   set trim_previous = "$&trim_f3"
+  let trim_f3db_khz[$trim_index] = trim_f3 / 1e3
   if $trim_index = 8
     let trim_khz = trim_f3 / 1e3
     set trim_f3db_untrimmed_khz = "$&trim_khz"

@@ -27,7 +27,7 @@ xr3      r3    r4    vss   sky130_fd_pr__res_high_po w=0.69 l=211  $ same segmen
 xr4      r4    r5    vss   sky130_fd_pr__res_high_po w=0.69 l=211  $ same segment
 xr5      r5    r6    vss   sky130_fd_pr__res_high_po w=0.69 l=211  $ same segment
 xr6      r6    r7    vss   sky130_fd_pr__res_high_po w=0.69 l=211  $ same segment
-xr7      r7    sk    vss   sky130_fd_pr__res_high_po w=0.69 l=192  $ trim piece: Gm 0.911 uS at code 8
+xr7      r7    sk    vss   sky130_fd_pr__res_high_po w=0.69 l=220  $ trim piece: Gm 0.911 uS at code 8
 
 * NMOS mirror
 * Each NMOS and PMOS cell is a long unit under a wide cascode on the same gate,
