@@ -21,7 +21,7 @@ xdut  iin vbp t0 t1 t2 t3 vdda vss boslf_trim_dac
 
 .control
 set noaskquit
-save vdd iin vbp vdac#branch
+save vdd iin vbp vdac#branch @m.xdut.xpoutb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpoutd.msky130_fd_pr__pfet_01v8[id]
 op
 let vnow = v(vdd)
 setplot const
@@ -41,7 +41,8 @@ while c < 16
   alter vt2 = $&b2
   alter vt3 = $&b3
   op
-  let iout[c] = -i(vdac) * 1e9
+  * the diode current alone; the supply also carries the dumped extra strings
+  let iout[c] = (abs(@m.xdut.xpoutb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xpoutd.msky130_fd_pr__pfet_01v8[id])) * 1e9
   let inow = const.iout[c]
   echo iout_c{$&c}_na = $&inow
   let c = c + 1

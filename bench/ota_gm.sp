@@ -19,8 +19,8 @@ xdut     inp inn out vbp vdd 0 boslf_ota
 
 * reset code
 op
-let gm     = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[gm]
-let id     = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[id])
+let gm     = 20 * @m.xdut.xmp1_01.msky130_fd_pr__pfet_01v8[gm]
+let id     = 20 * abs(@m.xdut.xmp1_01.msky130_fd_pr__pfet_01v8[id])
 let rleg   = (v(xdut.tail) - v(xdut.src1)) / id
 let x_degeneration = gm * rleg
 let itail_na = (abs(@m.xdut.xmtailb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmtaild.msky130_fd_pr__pfet_01v8[id])) * 1e9

@@ -2,8 +2,8 @@
 boslf failures
 ==============
 
-Each entry is a design or bench failure met while building the first
-transistor-level circuit, with its cause and the fix taken. Figures are from
+Each entry is a design or bench failure met while building the circuit, closing
+its corners and drawing its core, with its cause and the fix taken. Figures are from
 schematic simulations, from the bench named with them or, where none is named,
 from block runs made while sizing that are not kept. Entries marked open still
 stand.
@@ -147,20 +147,137 @@ stand.
 6. Crossings
 ============
 
-6.1 Trim range short of the crossed spread (open)
+6.1 Trim range short of the crossed spread
    At ss with low R and C, 1.62 V and 0 C the cutoff after trim is 10.59 kHz,
    above the 10.5 kHz limit. The untrimmed cutoff there is 13.52 kHz, beyond
    what code 0 can pull down, and the cutoff rises about 0.9% from 27 C to
    0 C (tt, ``trim`` bench). The transistors move the cutoff by about 3% on top
-   of the R x C spread. The details are in ``doc/crossings.rst``.
+   of the R x C spread. Closed by the changes of sections 7 to 9, see
+   ``doc/crossings.rst``.
 
-6.2 Mirror headroom at code 15 and 70 C (open)
+6.2 Mirror headroom at code 15 and 70 C
    At slow_hot and fast_high_rc the DC gain at a 0.21 V input falls to 0.922.
    The mirror's source-resistor drop grows with the code-15 current and the
    high-R corner, and the output devices are left with 0.124 V to 0.135 V of
    V_DS, about 4 UT at 70 C. A smaller source
    resistor trades this against mirror noise and offset.
 
-6.3 Trim steps under mismatch (open)
+6.3 Trim steps under mismatch
    Over 30 fixed-seed samples at tt, 4 steps exceed 3.5% (largest 3.54%) while
-   the nominal largest step is 3.42% (``make trim-mismatch``).
+   the nominal largest step is 3.42% (``make trim-mismatch``). Closed by
+   entries 9.1 to 9.4.
+
+7. Integrators, second pass
+===========================
+
+7.1 Mirror headroom
+   The W/L 2/8 mirror ran in moderate inversion and its 700 kOhm source
+   resistors took 96 mV at code 15 and 70 C, so the DC gain at a 0.21 V input
+   was 0.922 at slow_hot. Fewer resistor units alone gave 0.945 to 0.955
+   (three to five units, ``range`` bench at slow_hot). The mirror is now
+   W/L 4/4 in weak inversion over five units (500 kOhm), which reads 0.957 at
+   slow_hot and 0.955 at fast_high_rc. Four units gave 0.958 but 2.5 uV more
+   output noise at tt.
+
+7.2 Gain loss that the mirror does not explain
+   Even at mid-range the DC gain is 0.974. At a 0.21 V input the diode node
+   of the mirror sits near 0.64 V, so the input device on that side has only
+   0.19 V across it and its output conductance turns common-mode moves into
+   an offset. An input pair of W/L 150/0.75 read 0.965 and one of W/L 200/1
+   read 0.968 at fast_high_rc, with no gain in noise. The pair was kept at
+   W/L 100/0.5, whose layout was already drawn, and the ``input_range`` row
+   holds with 0.005 to spare.
+
+7.3 Long tail device followed the supply
+   A single W 16 L 8 tail, four times the area of the old W 8 L 4 for
+   matching, has about seven times the output conductance in the kit's model
+   at L 8. The tail ran 1.6% below the DAC diode and the cutoff moved -0.94%
+   and +0.90% from 1.62 V to 1.98 V. Two parallel strings of two W 8 L 4 keep
+   the area and read -0.36% and +0.33%.
+
+8. Bias, second pass
+====================
+
+8.1 Mobility estimate did not hold
+   Running the bias pair nearer strong inversion was expected to raise x with
+   temperature through the mobility. The kit's mobility exponent of a wide
+   pfet_01v8 is only -0.2 to -0.4, so a pair of W/L 3/1 made the drift worse
+   (-2.9% at 70 C). The slope rises with deeper weak inversion instead, and
+   the pair is now W/L 260/1 at 100 nA.
+
+8.2 Curvature left after sizing (open)
+   The cutoff now peaks near 37 C and sags about 0.9% towards both ends, so
+   sizing balances it to -0.56% at worst (code 8 at 0 C and code 0 at 70 C)
+   against the 0.5% aimed for. The OTA pair's gm/I falls faster above 27 C
+   than below, and res_high_po has a second-order term. A small exponential
+   current added to the DAC's input reached 0.42%, but it is a current of
+   11 pA to 0.64 nA that moves by -22% and +29% at ss and ff, at the level of
+   junction leakage, and it was not taken.
+
+8.3 False curvature fix from leakage
+   A long, wide K side (L 4, W 640 to 800) seemed to halve the curvature. The
+   gain came from drain junction leakage, 1.8% of the channel current at
+   70 C, and vanished with zero junction areas. It also put 66 pF on the
+   pair's gate line and slowed start-up to 867 us.
+
+8.4 Mixed pair lengths
+   With the K side at L 2 and the diode at L 1, the threshold difference
+   between lengths raised Gm at ss by 5% against ff, and ss with low R and C
+   trimmed to 10.52 to 10.59 kHz.
+
+8.5 Boost detector not scaled with the mirror cell
+   With larger PMOS cells the half-cell reference of the DAC-line boost was
+   left at its old size, the boost never released and the tail read 332 nA.
+   The reference is now half of whatever cell is used.
+
+8.6 Drift balanced on code 8 alone
+   The ``ota`` bench sees code 8 only, while code 0 drifts 0.4% more. The
+   pair was balanced on the ``trim`` bench over all nine process and R/C
+   combinations instead.
+
+9. Trim DAC, second pass
+========================
+
+9.1 Steps unequal with the code-8 current held
+   With the code-8 ratio fixed, the two-way law (A + c)/(B + 15 - c) has one
+   free parameter, and the largest step stayed at 1.04 to 1.05 times the mean
+   step (3.45% at a span of 1.62). A wider span only made the steps less
+   equal.
+
+9.2 Cell size alone did not hold the steps
+   Cells of four times the area halved the DAC's own step error, but with the
+   two-way law 4 of 30 samples still stepped more than 3.5% (largest 3.53%).
+   The rest of the spread comes from the common Gm error, which changes the
+   1/(1 + x) compression of every step.
+
+9.3 Mixed cell types
+   A string of two W 5 L 20 carries 6% to 11% more than one device of the
+   same W/L in the kit's model, and the offset moves 1.5% from 0 C to 70 C.
+   With steered cells as arrays and fixed cells single, the code-8 current
+   fell to 129.8 nA and drifted -1.2%. Every cell is now the same array.
+
+9.4 Per-code vector lost
+   A vector made in an analysis plot vanished at ``destroy all``. The search
+   makes it in the const plot.
+
+9.5 Larger gate line slows start-up
+   Four times the cell area lengthens the final approach of the DAC's gate
+   line after the boost opens (C n UT/idac), about 150 us more at slow. It
+   stays within the start-up row.
+
+10. Drawn core
+==============
+
+10.1 Metal3 area at via stacks
+   The metal3 pad between via2 and via3 was 0.38 um square, under the
+   minimum area in both KLayout and Magic. The pads are now 0.5 um.
+
+10.2 Top-plate contact counted as plate capacitance
+   On the first extraction the cutoff fell 5.4%. Magic counts metal4 over
+   capm as overlap to metal3, which added 36 fF to each 20 um unit. The top
+   plates are contacted by a strip over 10% of the plate, which leaves 6 fF.
+
+10.3 MIM contact width on trimmed plates
+   At 10% cover the contact of the 9.88 um plate was under 0.32 um wide. The
+   trimmed plates use 20%, and the via4 sits 2.6 um beside the contact strip
+   because a via4 stacked on it made Magic split the contact.

@@ -114,7 +114,7 @@ DEVICES = {
     "res":    "sky130_fd_pr__res_high_po_0p69 l 211 nx 12",
     "half":   "sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf 12 botc 0",
     "pair":   "sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf 22 botc 0",
-    "tail":   "sky130_fd_pr__pfet_01v8 w 8 l 8 nf 2 topc 0",
+    "tail":   "sky130_fd_pr__pfet_01v8 w 8 l 4 nf 4 topc 0",
     "mirror": "sky130_fd_pr__nfet_01v8 w 4 l 4 nf 1 botc 0",
 }
 
@@ -294,10 +294,12 @@ def ota(layout, device):
     via(cell, x_out, out_y, M2, M4)
     via(cell, x_out, mirror_y + 2.8, M1, M4)
 
-    # tail, its drain down to the bottom ends of both legs
-    tail = Placed(cell, device["tail"], X_TAIL - 9.125, pair_y + left.bbox.height() + 2.0)
+    # tail, strings vdd-tla-tail and tail-tlc-vdd on one diffusion, mirrored
+    # about their shared drain, which goes down to the bottom ends of both legs
+    tail_width = device["tail"].dbbox().width()
+    tail = Placed(cell, device["tail"], X_TAIL - tail_width / 2, pair_y + left.bbox.height() + 2.0)
     stripes, gates, ring, contacts = mos_features(tail)
-    box(cell, M1, gates[0].left, gates[0].bottom - 0.015, gates[1].right, gates[0].top + 0.015)
+    box(cell, M1, gates[0].left, gates[0].bottom - 0.015, gates[-1].right, gates[0].top + 0.015)
     via(cell, PIN_X["vbp"], gates[0].center().y, M1, M2)
     via(cell, X_TAIL, tail.bbox.center().y, M1, M4)
     tail_end = rd_bottom[10].center()
@@ -310,7 +312,7 @@ def ota(layout, device):
     # vdd rail on the tail sources, which also tie the tail's well
     vdd_y = tail.bbox.top + 1.2
     box(cell, M1, 0, vdd_y, OTA_WIDTH, vdd_y + RAIL)
-    for stripe, contact in ((stripes[0], contacts[0]), (stripes[2], contacts[-1])):
+    for stripe, contact in ((stripes[0], contacts[0]), (stripes[-1], contacts[-1])):
         box(cell, M1, stripe.left, stripe.top - 0.05, stripe.right, vdd_y + 0.1)
         box(cell, LI, contact.left, contact.top - 0.01, contact.right, ring[1].bottom + 0.01)
 

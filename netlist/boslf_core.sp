@@ -9,10 +9,13 @@ x2  v1  v3  v2  vbp  vdd  vss  boslf_ota
 x3  v2  v4  v3  vbp  vdd  vss  boslf_ota
 x4  v3  inn4  v4  vbp  vdd  vss  boslf_ota
 
-* Node totals are 1.0115 tau Gm with Gm = 0.912 uS measured at a 140 nA tail. The extra 1.2%
-* offsets the excess phase of the OTA mirror pole, which raises the cutoff.
+* Node totals are 1.013 to 1.018 tau Gm with Gm = 0.906 uS of the drawn pair at
+* a 140 nA tail. The excess is the phase of the OTA mirror pole, and the level is
+* set so that the trim window covers the crossed corners. The parasitic of each
+* node is its extracted wiring (0.29 pF to 0.69 pF, coupling included) and about
+* 0.1 pF of device capacitance.
 
-* C1, 22.47 pF node total less 0.18 pF parasitic
+* C1, 22.36 pF node total less 0.75 pF parasitic
 xc1u01   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
 xc1u02   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc1u03   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
@@ -39,10 +42,9 @@ xc1u23   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc1u24   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc1u25   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc1u26   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
-xc1u27   v1  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
-xc1t     v1  vss  sky130_fd_pr__cap_mim_m3_1  w=13.43  l=13.43  $ trimmed plate, 0.369 pF
+xc1t     v1  vss  sky130_fd_pr__cap_mim_m3_1  w=15.65  l=15.65  $ trimmed plate, 0.499 pF
 
-* C2, 23.15 pF node total less 0.22 pF parasitic
+* C2, 23.03 pF node total less 0.79 pF parasitic
 xc2u01   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
 xc2u02   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc2u03   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
@@ -70,10 +72,9 @@ xc2u24   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc2u25   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc2u26   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc2u27   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
-xc2u28   v2  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
-xc2t     v2  vss  sky130_fd_pr__cap_mim_m3_1  w=9.88  l=9.88  $ trimmed plate, 0.201 pF
+xc2t     v2  vss  sky130_fd_pr__cap_mim_m3_1  w=12.32  l=12.32  $ trimmed plate, 0.311 pF
 
-* C3, 15.89 pF node total less 0.22 pF parasitic
+* C3, 15.86 pF node total less 0.67 pF parasitic
 xc3u01   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
 xc3u02   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc3u03   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
@@ -92,10 +93,9 @@ xc3u15   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc3u16   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc3u17   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc3u18   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
-xc3u19   v3  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
-xc3t     v3  vss  sky130_fd_pr__cap_mim_m3_1  w=11.02  l=11.02  $ trimmed plate, 0.250 pF
+xc3t     v3  vss  sky130_fd_pr__cap_mim_m3_1  w=16.85  l=16.85  $ trimmed plate, 0.578 pF
 
-* C4, 5.62 pF node total less 0.21 pF parasitic
+* C4, 5.62 pF node total less 0.39 pF parasitic
 * The buffer's follower is bootstrapped by its source, so it adds only 3 fF to v4.
 xc4u01   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ 20 x 20 um unit, 0.812 pF
 xc4u02   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
@@ -103,6 +103,6 @@ xc4u03   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc4u04   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc4u05   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
 xc4u06   v4  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=20  $ same unit
-xc4t     v4  vss  sky130_fd_pr__cap_mim_m3_1  w=16.19  l=16.19  $ trimmed plate, 0.534 pF
+xc4t     v4  vss  sky130_fd_pr__cap_mim_m3_1  w=13.30  l=13.30  $ trimmed plate, 0.362 pF
 
 .ends boslf_core

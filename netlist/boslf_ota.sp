@@ -13,10 +13,49 @@ xmtailc tlc    vbp    vdd    vdd    sky130_fd_pr__pfet_01v8    w=8  l=4  ad=2.32
 xmtaild tail   vbp    tlc    vdd    sky130_fd_pr__pfet_01v8    w=8  l=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * input pair, each device in its own n-well tied to its source
-* W/L 200: weak inversion, gm/I near 24.5 at 70 nA; L 0.5 keeps the gate load near 0.11 pF
-xmp1    drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=100  l=0.5  ad=29  as=29  pd=200.58  ps=200.58
-* W/L 200: matched to xmp1
-xmp2    out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=100  l=0.5  ad=29  as=29  pd=200.58  ps=200.58
+* W/L 200 as twenty fingers of W 5 L 0.5, as drawn: weak inversion, gm/I near
+* 24.3 at 70 nA; L 0.5 keeps the gate load near 0.11 pF
+xmp1_01 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_02 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_03 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_04 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_05 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_06 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_07 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_08 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_09 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_10 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_11 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_12 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_13 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_14 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_15 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_16 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_17 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_18 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_19 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp1_20 drive  inp    src1   src1   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+
+xmp2_01 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_02 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_03 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_04 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_05 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_06 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_07 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_08 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_09 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_10 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_11 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_12 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_13 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_14 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_15 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_16 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_17 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_18 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_19 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmp2_20 out    inn    src2   src2   sky130_fd_pr__pfet_01v8    w=5  l=0.5  ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 * degeneration legs, R/2 = 500 kOhm each
 * 0.69 x 211 um: 100 kOhm unit, shared with the mirror resistors
