@@ -10,8 +10,8 @@ BENCHES    := ac noise thd offset supply trim function startup stability ota buf
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc
-CROSSING_BENCHES := ac noise thd supply startup stability buffer range
+CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_high fast_high_rc_low
+CROSSING_BENCHES := ac trim noise thd supply startup stability buffer range ota bias dac
 
 .PHONY: all venv synthesis sim crossings trim-mismatch f3db-mismatch layout layout-png test pytest signoff clean
 

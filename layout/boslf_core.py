@@ -8,10 +8,10 @@ import subprocess
 import klayout.db as db
 
 # trimmed plates, square side in um
-TRIM_C1 = 13.43
-TRIM_C2 = 9.88
-TRIM_C3 = 11.02
-TRIM_C4 = 16.19
+TRIM_C1 = 15.65
+TRIM_C2 = 12.32
+TRIM_C3 = 16.85
+TRIM_C4 = 13.30
 
 BUILD = pathlib.Path("build/layout")
 RCFILE = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
@@ -39,21 +39,21 @@ STACK = [LI, M1, M2, M3, M4, M5]
 # ----------------------------------------------------------------------------
 # Digits are units of C1 to C4, a to d the trimmed plates of C1 to C4, D a
 # dummy. Every unit has a partner of its own capacitor at the point mirrored
-# through the array centre, except the trimmed plates and the odd units of C1
-# and C3, which sit next to the centre. The units of each capacitor then have
-# their centroid within 0.06 of a pitch of the centre.
+# through the array centre, except the trimmed plates and the odd unit of C2,
+# which sit next to the centre. The units of each capacitor then have their
+# centroid within 0.05 of a pitch of the centre, plates included or not.
 
 CAPACITOR_MAP = [
-    "D211322DD",
+    "D21132DDD",
     "342214111",
     "212142133",
     "133123222",
-    "212ca1133",
-    "3313bd212",
+    "2122dD133",
+    "331acb212",
     "222321331",
     "331241212",
     "111412243",
-    "DD223112D",
+    "DDD23112D",
 ]
 PITCH_X, PITCH_Y = 22.0, 21.0
 TRACK = {"1": -6.3, "2": -2.1, "3": 2.1, "4": 6.3}
