@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_high fast_high_rc_low
 CROSSING_BENCHES := ac trim noise thd supply startup stability buffer range ota bias dac
 
-.PHONY: all venv synthesis sim crossings trim-mismatch f3db-mismatch layout layout-png test pytest signoff clean
+.PHONY: all venv synthesis sim crossings spread trim-mismatch f3db-mismatch layout layout-png test pytest signoff clean
 
 all: venv
 
@@ -36,23 +36,31 @@ synthesis: venv
 	python3 -m boslf.synthesis
 
 # Typical corner, one bench at a time, then the table that signoff leaves
-sim: venv
+sim: venv layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 	@cat build/signoff/boslf.sim.*/spec/table.md
 
-# Corners crossed against the sign-off ones, outside CI
-crossings: venv
+# Corners crossed against the sign-off ones, outside CI (make -k -j4 crossings)
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: venv
 	@failed=0; \
-	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim bench/crossings.toml $$bench --corner $$corner \
-	      --out build/crossings/$$corner.$$bench || failed=$$((failed + 1)); \
-	  done; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim bench/crossings.toml $$bench --corner $* \
+	    --out build/crossings/$*.$$bench || failed=$$((failed + 1)); \
 	done; \
-	echo "crossings: $$failed bench runs missed a row or failed"; \
+	echo "crossing $*: $$failed bench runs missed a row or failed"; \
 	test $$failed -eq 0
+
+# Untrimmed cutoff and its drift over every process and R/C combination (make -j4 spread)
+SPREAD := tt_typical tt_high tt_low ss_typical ss_high ss_low ff_typical ff_high ff_low
+
+spread: $(addprefix spread-,$(SPREAD))
+
+spread-%: venv
+	signoff sim bench/spread.toml trim --corner $* --at temp=0,27,70 --out build/spread/$*
 
 # Trim steps over 30 fixed-seed mismatch samples at tt, outside CI
 trim-mismatch: venv

@@ -19,8 +19,49 @@ xdut     inp inn out vbp vdd 0 boslf_ota
 
 * reset code
 op
-let gm     = 20 * @m.xdut.xmp1_01.msky130_fd_pr__pfet_01v8[gm]
-let id     = 20 * abs(@m.xdut.xmp1_01.msky130_fd_pr__pfet_01v8[id])
+* one input device, summed over its twenty fingers
+let gm     = 0
+let id     = 0
+let gm     = gm + @m.xdut.xmp1_01.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_02.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_03.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_04.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_05.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_06.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_07.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_08.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_09.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_10.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_11.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_12.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_13.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_14.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_15.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_16.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_17.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_18.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_19.msky130_fd_pr__pfet_01v8[gm]
+let gm     = gm + @m.xdut.xmp1_20.msky130_fd_pr__pfet_01v8[gm]
+let id     = id + abs(@m.xdut.xmp1_01.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_02.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_03.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_04.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_05.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_06.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_07.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_08.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_09.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_10.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_11.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_12.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_13.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_14.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_15.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_16.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_17.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_18.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_19.msky130_fd_pr__pfet_01v8[id])
+let id     = id + abs(@m.xdut.xmp1_20.msky130_fd_pr__pfet_01v8[id])
 let rleg   = (v(xdut.tail) - v(xdut.src1)) / id
 let x_degeneration = gm * rleg
 let itail_na = (abs(@m.xdut.xmtailb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmtaild.msky130_fd_pr__pfet_01v8[id])) * 1e9

@@ -3,17 +3,125 @@ boslf crossings
 ===============
 
 The sign-off corners pair slow transistors with high R and C, low supply and
-0 C, and fast transistors with low R and C, high supply and 70 C. The corners
-below cross those pairings. Each was run once outside CI with
-``make crossings`` (``bench/crossings.toml``, benches ac, noise, thd, supply,
-startup, stability, buffer and range) and ``make trim-mismatch``. Every figure
-is from the schematic, with the code chosen at 27 C and 1.8 V for the corner's
-process and held at the corner.
+0 C, and fast transistors with low R and C, high supply and 70 C. The runs
+below cross those pairings, sweep every process and R/C combination, and draw
+fixed-seed mismatch samples where the trim has no room left. None of them is
+part of CI. Every figure comes from ``signoff sim`` with the core simulated on
+its extraction from the drawn layout and the bias, trim DAC and buffer as
+schematics, except where a block bench (``ota``, ``dac``, ``bias``) names its
+own schematic. The code is chosen at 27 C and 1.8 V for the corner's process
+and held at the corner.
 
-1. Corners
-==========
+1. Untrimmed spread
+===================
 
-The crossed corners are defined in the table below.
+``make spread`` runs the ``trim`` bench (``bench/spread.toml``) at 1.8 V for
+every process section against every R/C section, at 0 C, 27 C and 70 C. The
+untrimmed cutoff at code 8 and 27 C is given below in kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - R and C typical
+     - R and C high
+     - R and C low
+   * - tt
+     - 9.992
+     - 7.831
+     - 13.225
+   * - ss
+     - 10.141
+     - 7.950
+     - 13.424
+   * - ff
+     - 9.842
+     - 7.715
+     - 13.026
+
+The whole spread at 27 C is 13.424/7.715 = 1.740, from ss with low R and C to
+ff with high R and C. It splits as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Share
+     - Run
+   * - R and C sections of the kit, at tt
+     - 1.689 (13.225/7.831)
+     - ``make spread``
+   * - Process sections, with the kit's own -1.6% and +1.6% shift of
+       res_high_po in ss and ff
+     - 1.030 (10.141/9.842)
+     - ``make spread``
+   * - Temperature, 0 C to 70 C, code held
+     - -0.11% to -0.97% against 27 C
+     - ``make spread``
+   * - Supply, 1.62 V and 1.98 V at tt
+     - -0.36% and +0.32%
+     - ``trim`` bench at tt, ``--at vdd=1.62,1.98``
+   * - Supply at code 0, ss with low R and C
+     - +1.04% from 1.62 V to 1.98 V
+     - ``make crossings``, slow_low_rc against slow_low_rc_high
+   * - Mismatch, untrimmed, 1 sigma at tt
+     - 0.87%
+     - ``make trim-mismatch``
+
+The cutoff's temperature drift with the code held is given below in percent
+against 27 C, for 0 C and 70 C (``make spread``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Typical (code 8)
+     - High R and C (code 15)
+     - Low R and C (code 0)
+   * - tt
+     - -0.40, -0.61
+     - -0.40, -0.49
+     - -0.11, -0.97
+   * - ss
+     - -0.38, -0.58
+     - -0.41, -0.50
+     - -0.09, -0.94
+   * - ff
+     - -0.40, -0.59
+     - -0.43, -0.51
+     - -0.11, -0.95
+
+The drift was +0.9% and -2.1% in the first circuit. The bias pair now runs at
+W/L 260/1 and 100 nA, deep in weak inversion, so x = gm R/2 rises from 0.814 at
+0 C to 0.869 at 70 C (``ota`` bench at tt, ``--at temp=0,27,70``) and offsets
+most of the resistor's 3.7%. The drift still misses the 0.5% aimed for. The
+cutoff sags towards both ends of the range, and at code 0 it falls 1.06% more
+in Gm from 27 C to 70 C than at code 8 (``ota`` bench, gm_eff_code0_us),
+because the compensation that x gives depends on the tail current. One pair
+density cannot balance codes 0, 8 and 15 together, and the three attempts are
+recorded in ``doc/failures.rst`` (8.1, 8.2 and 8.7).
+
+2. Trim window
+==============
+
+The trim DAC steers three ways, (A + 1.2 c)/(B + 15 - c) with A = 57.5 and
+B = 14, so the steps are equal to within 2% after the OTA's 1/(1 + x)
+compression. The span g15/g0 is 1.626 at tt and the largest step 3.34% to
+3.37% at every process corner (``trim`` bench). The capacitors are sized on
+the extracted wiring so that the window is centred on the two far crossings
+(ss with low R and C at 1.98 V and ff with high R and C at 1.62 V).
+
+Over 30 fixed-seed mismatch samples at tt (``make trim-mismatch``), the
+largest step between adjacent codes ranges from 3.265% to 3.402% (sigma
+0.037), so every sample holds the 3.5% limit. The first circuit had 4 of 30
+samples over it.
+
+3. Crossed corners
+==================
+
+``make crossings`` runs the benches ac, trim, noise, thd, supply, startup,
+stability, buffer, range, ota, bias and dac at the crossed corners defined in
+``bench/crossings.toml`` and given below.
 
 .. list-table::
    :header-rows: 1
@@ -48,105 +156,152 @@ The crossed corners are defined in the table below.
      - high
      - 1.98
      - 70
+   * - slow_low_rc_high
+     - ss
+     - low
+     - 1.98
+     - 0
+   * - fast_high_rc_low
+     - ff
+     - high
+     - 1.62
+     - 70
 
-2. Results
-==========
-
-The main figures are given below. A figure marked (miss) fails its row.
+Every bench at every crossed corner met every row, its own rows included. The
+main figures are given below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - slow_hot
-     - fast_cold
-     - fast_hot_low
-     - slow_low_rc
-     - fast_high_rc
-   * - Code
+   * - Corner
+     - Code
+     - -3 dB (kHz)
+     - 10 samples (kHz)
+     - Noise (uV)
+     - THD, 0.33 V and 0.28 V (dB)
+     - Supply (uA)
+     - Start-up, 1 us ramp (us)
+     - Buffer PM (deg)
+     - Range gain
+   * - slow_hot
      - 15
+     - 9.903
+     - 9.827 to 9.944
+     - 86.8
+     - -60.9, -55.0
+     - 1.80
+     - 442
+     - 52.9
+     - 0.955
+   * - fast_cold
      - 0
+     - 10.086
+     - 9.934 to 10.172
+     - 81.7
+     - -66.1, -63.1
+     - 1.35
+     - 278
+     - 48.2
+     - 0.968
+   * - fast_hot_low
      - 0
+     - 9.922
+     - 9.792 to 9.997
+     - 89.2
+     - -63.7, -60.1
+     - 1.44
+     - 292
+     - 51.2
+     - 0.964
+   * - slow_low_rc
      - 0
-     - 15
-   * - -3 dB frequency (kHz)
-     - 9.775
-     - 10.359
-     - 9.845
-     - 10.588 (miss)
-     - 9.516
-   * - Same, range over 10 mismatch samples (kHz)
-     - 9.58 to 9.91
-     - 10.11 to 10.65
-     - 9.64 to 10.08
-     - 10.22 to 10.89
-     - 9.33 to 9.65
-   * - Attenuation at 40 kHz (dB)
-     - 49.8
-     - 48.7
-     - 50.8
-     - 47.9
+     - 10.294
+     - 10.136 to 10.381
+     - 81.6
+     - -66.4, -63.3
+     - 1.36
+     - 355
      - 50.7
-   * - Output noise (uV rms)
-     - 103.9
-     - 93.5
-     - 104.4
-     - 93.0
-     - 104.5
-   * - THD at 0.33 V, 0.28 V common mode (dB)
-     - -56.2, -47.0
-     - -67.7, -63.6
-     - -63.7, -58.9
-     - -68.1, -63.7
-     - -56.2, -47.2
-   * - Supply current (uA)
-     - 1.56
-     - 1.12
-     - 1.14
-     - 1.13
-     - 1.53
-   * - Settling after a 1 us ramp (us)
-     - 344
-     - 206
-     - 216
-     - 236
-     - 299
-   * - Buffer, integrator phase margin (deg)
-     - 53.2, 89.2
-     - 47.9, 88.8
-     - 51.5, 88.8
-     - 50.4, 88.7
-     - 51.1, 89.3
-   * - Smallest DC gain over the input range
-     - 0.922 (miss)
-     - 0.973
-     - 0.966
-     - 0.974
-     - 0.922 (miss)
+     - 0.969
+   * - fast_high_rc
+     - 15
+     - 9.648
+     - 9.575 to 9.687
+     - 87.1
+     - -60.8, -54.9
+     - 1.77
+     - 367
+     - 50.8
+     - 0.953
+   * - slow_low_rc_high
+     - 0
+     - 10.401
+     - 10.245 to 10.491
+     - 81.3
+     - -66.4, -63.3
+     - 1.40
+     - 287
+     - 48.8
+     - 0.969
+   * - fast_high_rc_low
+     - 15
+     - 9.607
+     - 9.535 to 9.646
+     - 87.1
+     - -60.9, -55.0
+     - 1.74
+     - 423
+     - 52.2
+     - 0.953
 
-3. Findings
-===========
+The integrator's phase margin is 89.0 to 89.5 degrees at every crossed corner,
+and the buffer's smallest gain over v4 from 0.19 V to 0.47 V is 0.998 or more.
+The far crossings trim to 10.401 kHz and 9.607 kHz, 0.9% and 1.1% inside the
+window. The smallest DC gain over the input range, 0.953 at fast_high_rc and
+fast_high_rc_low, keeps 0.003 above the project's 0.95. The block benches run
+at every crossed corner: the bias starts within 220 us to 718 us to 1% of its
+final tail current (``bias`` bench), its start-up branch draws 3.4 nA to
+4.6 nA once running, and the DAC's output current rises monotonically over the
+codes (``dac`` bench).
 
-The cutoff moves with temperature by +0.9% at 0 C and -2.1% at 70 C against
-27 C at tt (``trim`` bench with ``--at temp=0,70``), 3.0% over the range
-against the 2.3% of the plan.
+4. Trimmed cutoff over mismatch
+===============================
 
-The untrimmed cutoff at slow_low_rc is 13.52 kHz at 27 C and 1.8 V
-(``signoff sim bench/crossings.toml trim --corner slow_low_rc``), above the
-13.09 kHz of the fast corner, because the transistors move the cutoff as well
-as R and C. The search then stops at code 0, the lowest it has, and the cold
-end reads 10.59 kHz. The spread that the trim must cover is therefore wider
-than the kit's R x C spread, and the trim range and the cutoff's temperature
-coefficient must both be reworked when the corners are closed.
+``make f3db-mismatch`` runs the ``ac`` bench over 30 fixed-seed samples at tt
+and at the two crossed extremes (``bench/mismatch.toml``). At tt the search
+trims each sample, and at the extremes every sample sits at an end code, so
+its own Gm error reaches the cutoff unchecked.
 
-At code 15 and 70 C with high R, the mirror under each OTA's output runs out of
-drain voltage at the bottom of the input range, and the DC gain at 0.21 V falls
-to 0.922. A copy of the ``range`` deck at slow_hot, with an operating point at
-0.21 V added, reads a V_DS of 0.124 V to 0.135 V on the mirror output devices
-of OTA1, OTA2 and OTA4, against about 4 UT (0.118 V) at 70 C. THD at 0.28 V
-common mode is then -47 dB, still inside the -40 dB limit.
+.. list-table::
+   :header-rows: 1
 
-Over 30 fixed-seed mismatch samples at tt (``make trim-mismatch``), the
-largest step between adjacent codes ranges from 3.29% to 3.54%, and 4 of the
-30 samples step more than 3.5%. The nominal largest step is 3.42%, so the
-budget leaves about one sigma (0.064%) of margin.
+   * - Corner
+     - Code
+     - -3 dB frequency (kHz)
+     - Sigma (kHz)
+     - Samples inside 9.5 kHz to 10.5 kHz
+   * - tt
+     - 7 to 8
+     - 9.875 to 10.123
+     - 0.064
+     - 30 of 30
+   * - slow_low_rc
+     - 0
+     - 10.136 to 10.697
+     - 0.124
+     - 28 of 30 (miss)
+   * - fast_high_rc
+     - 15
+     - 9.575 to 9.815
+     - 0.053
+     - 30 of 30
+
+Two samples of ss with low R and C at 0 C trim above 10.5 kHz, and the miss
+stands in ``signoff/pending``. The common Gm error was traced with the
+``ota`` bench over 30 samples at tt (one OTA, schematic): the bias current
+varies by 0.98% (1 sigma), the DAC's ratio at code 8 by 0.12%, one tail against
+the DAC diode by 1.28%, and the OTA's own Gm per tail current by 0.98%, which
+gives 0.97% in Gm. The bias pair (now 260 um2 a device), the PMOS bias cells
+(W 8 L 8), the DAC cells (400 um2) and the tail and diode arrays (128 um2)
+were all enlarged in this pass. The tail and diode arrays are the next
+candidates, at four times their area inside the drawn core.

@@ -3,9 +3,11 @@ boslf plan review
 =================
 
 The plan was reviewed by reading, against the specification, before any
-design work, in two rounds. No simulation was part of either round. The table below gives every failing case found,
-its severity, the fix taken into the design, and the bench or run that covers
-it. Where the cover is still to be built, the case also stands in
+design work, in two rounds. No simulation was part of either round. The steps
+that closed the corners and drew the core were reviewed in a third round, and
+the change of the trim DAC's law in a fourth. Each table gives every failing
+case found, its severity, the fix taken into the design, and the bench or run
+that covers it. Where the cover is still to be built, the case also stands in
 ``signoff/pending``.
 
 1. First round
@@ -122,3 +124,141 @@ fails.
        firmware must then reload the code.
      - The register is not built yet (pending). Its bench must test the
        sequence trim, lock, reset, reload.
+
+3. Corners, mismatch and the drawn core
+=======================================
+
+The third round read the first circuit against the specification and the
+steps that close its corners and draw its core. The failing cases below were
+worked by hand there, or found in the runs of the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ``stability`` bench broke OTA4's damping loop by rewriting its
+       instance line in the core's schematic. On the flat extraction of the
+       drawn core that line no longer exists, so the loop could not be
+       broken and both phase-margin rows would fail.
+     - major
+     - The core has a port for OTA4's damping input (``inn4``), joined to
+       v4 in the top level. The bench breaks the loop at the core's
+       instance, and block benches include the schematic they need.
+     - ``integrator_phase_margin`` and ``buffer_phase_margin`` at every
+       corner in ``signoff run signoff/boslf.toml``, on the extracted core.
+   * - Once the core is drawn, a patch to its schematic changes nothing that
+       is simulated, so the landed fault (C2 and C4 swapped) could no longer
+       fail ``attenuation``.
+     - major
+     - The capacitor slip became the layout fault (one unit of C4 drawn as
+       C3). The circuit fault of the filter's configuration reverses the trim
+       pins at the top level, a netlist that is still simulated.
+     - ``faults`` in ``signoff run signoff/boslf_core.toml`` (LVS) and in
+       ``signoff run signoff/boslf.toml`` (``trim_step``).
+   * - The trim window was short of the crossed spread: g15 = 1.2585 and
+       g0 = 0.7764 against the 1.632 that the crossed corners needed with
+       the temperature drift of the first circuit.
+     - major
+     - Drift cut by the bias pair's density, steps made equal by the new DAC
+       law (fourth round), capacitors sized to the extracted wiring so that
+       the window is centred on the crossed corners.
+     - ``make crossings`` and ``make spread`` (``trim`` and ``ac`` benches),
+       recorded in ``doc/crossings.rst``.
+   * - The cutoff fell 3.0% from 0 C to 70 C, because Gm followed the
+       resistor's rise.
+     - major
+     - Bias pair at W/L 260/1 and 100 nA, deep in weak inversion, so x
+       rises 6.8% from 0 C to 70 C. The drift is now -0.11% to -0.97%
+       against the 0.5% aimed for (listed as pending).
+     - ``make spread`` (``trim`` bench at 0 C, 27 C and 70 C over the nine
+       process and R/C combinations).
+   * - At an end code the trim cannot correct mismatch, so the common Gm
+       error reaches the cutoff unchecked.
+     - major
+     - Bias pair at 260 um2 per device, the PMOS bias cells at W 8 L 8, the
+       OTA tail and DAC diode at 128 um2.
+     - ``make f3db-mismatch`` (30 samples at tt and at the two crossed
+       extremes, the count inside 9.5 kHz to 10.5 kHz).
+   * - At code 15, 70 C and high R the OTA mirror left 0.12 V to 0.13 V
+       across its output device and the DC gain at a 0.21 V input fell to
+       0.922.
+     - major
+     - Mirror W/L 4/4 in weak inversion over 500 kOhm.
+     - ``input_range`` row at every corner, and the ``range`` bench in
+       ``make crossings``.
+   * - From code 7 to 8 fifteen cells change sides, and 4 of 30 samples
+       stepped more than 3.5%.
+     - major
+     - Cells of 400 um2 and the three-way law, whose largest nominal step is
+       3.37% against 3.45% before.
+     - ``make trim-mismatch`` (30 samples at tt).
+
+4. Trim DAC law
+===============
+
+The fourth round reviewed the change of the DAC from two-way steering,
+(A + c)/(B + 15 - c), to three-way steering, (A + (1 + e) c)/(B + 15 - c),
+before it was built. The reviewer got only the specification and the changed
+plan, and worked the cases by hand and with a short script of the law.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With a span of 1.62 the crossed extremes trim to 9.62 kHz and
+       10.42 kHz, and at low supply and 70 C the low one falls under
+       9.5 kHz before mismatch is counted.
+     - major
+     - The capacitors are sized on the extracted wiring so that the window
+       is centred, and the crossings at the far supply (ss with low R and C
+       at 1.98 V, ff with high R and C at 1.62 V) are run.
+     - ``make crossings`` (corners ``slow_low_rc_high`` and
+       ``fast_high_rc_low``), recorded in ``doc/crossings.rst``.
+   * - Pure 1/(1 + x) compression of the plan's current span gives a Gm span
+       of 1.707, not 1.62, so the plan's step figures are not shown by its
+       own model.
+     - minor
+     - The law was chosen from the simulated cutoff at every code, not from
+       the compression model.
+     - ``trim`` bench, which prints the cutoff at every code at every
+       corner.
+   * - The step's mismatch at the major carry is about 0.08 points from the
+       cells alone, against 0.044 in the plan.
+     - minor
+     - Measured rather than estimated. Common-centroid placement of bit 3
+       against bits 0 to 2 belongs to the DAC's layout, which is not drawn.
+     - ``make trim-mismatch``.
+   * - Extra cells of W 1.28 L 20 sit in another size bin than the unit
+       cells, so e depends on corner and temperature.
+     - minor
+     - Each extra cell is five unit devices (W 5 L 20) in series, a fifth of
+       a cell in the cells' own bin.
+     - ``trim`` bench at every corner and crossing.
+   * - The drift tuned at code 8 differs at codes 0 and 15.
+     - minor
+     - The pair was balanced over all nine process and R/C combinations,
+       codes 0, 8 and 15 included.
+     - ``make spread``.
+   * - The DAC's gate line is about four times larger and start-up slows.
+     - minor
+     - Accepted while the start-up row holds.
+     - ``startup`` row at every corner, ``bias`` bench in ``make
+       crossings``.
+   * - The larger tail may lose current at the input common-mode ceiling at
+       ss, 0 C and code 15.
+     - minor
+     - None needed if the range holds.
+     - ``input_range`` row (input swept to 0.47 V at code 15 at slow).
+   * - The budget closes only at one sigma of mismatch.
+     - minor
+     - The trimmed cutoff is reported at the sample count run, with the
+       count inside the window.
+     - ``make f3db-mismatch``.

@@ -235,6 +235,16 @@ stand.
    pair was balanced on the ``trim`` bench over all nine process and R/C
    combinations instead.
 
+8.7 Drift with the drawn pair and the three-way DAC (open)
+   With the input pair written as its twenty drawn fingers of W 5 and the
+   DAC's new law, the same bias pair reads -0.11% to -0.97% over 0 C to 70 C
+   (``make spread``). Code 0 loses 1.06% of Gm from 27 C to 70 C against
+   0.62% at code 8 and 0.46% at code 15 (``ota`` bench at tt), so the
+   compensation through x depends on the tail current, and one pair density
+   balances at best near 0.6% over the codes. The crossings and sign-off
+   corners still trim inside the window with 0.9% to spare. Attempts 8.1, 8.2
+   and this one are the three recorded for the 0.5% aimed for.
+
 9. Trim DAC, second pass
 ========================
 
@@ -248,7 +258,8 @@ stand.
    Cells of four times the area halved the DAC's own step error, but with the
    two-way law 4 of 30 samples still stepped more than 3.5% (largest 3.53%).
    The rest of the spread comes from the common Gm error, which changes the
-   1/(1 + x) compression of every step.
+   1/(1 + x) compression of every step. With the three-way law all 30 samples
+   hold (3.265% to 3.402%, ``make trim-mismatch``).
 
 9.3 Mixed cell types
    A string of two W 5 L 20 carries 6% to 11% more than one device of the
@@ -264,6 +275,16 @@ stand.
    Four times the cell area lengthens the final approach of the DAC's gate
    line after the boost opens (C n UT/idac), about 150 us more at slow. It
    stays within the start-up row.
+
+9.6 Extra cells in another size bin
+   The first three-way cells were single W 1.28 L 20 devices, in another size
+   bin than the W 5 L 20 cell devices, so their share e would move with corner
+   and temperature. Each extra cell is now five cell devices in series.
+
+9.7 DAC bench read the supply
+   The ``dac`` bench took the DAC's output current from its supply, which with
+   three-way steering also carries the dumped extra cells. It now reads the
+   output diode's own current.
 
 10. Drawn core
 ==============
@@ -281,3 +302,27 @@ stand.
    At 10% cover the contact of the 9.88 um plate was under 0.32 um wide. The
    trimmed plates use 20%, and the via4 sits 2.6 um beside the contact strip
    because a via4 stacked on it made Magic split the contact.
+
+10.4 Cutoff fell 3.2% on the extraction
+   With the estimated 100 fF wire loads removed, the core's cutoff on the
+   extraction was 3.2% under the schematic's (``core_passband`` bench at tt,
+   9.682 kHz against 10.006 kHz). The extracted wiring is 0.29 pF to 0.69 pF a
+   node, coupling included, and the drawn fingers of W 5 give 0.5% less Gm than
+   one W 100 device in the kit's model. The pair is now written as its drawn
+   fingers, and the capacitors were resized to 26, 27, 18 and 6 units with new
+   trimmed plates. The schematic with the extracted wiring as grounded loads
+   then read within 0.1% of the extraction.
+
+11. Benches, second pass
+========================
+
+11.1 Parallel runs exhausted the memory
+   Each ngspice run with the kit's models takes about 750 MB. Four ``make
+   crossings`` streams and three others, each with mismatch samples in
+   parallel, reached 22 GB and the kernel killed runs (exit code -9). The long
+   targets are run one at a time, each using the cores for its own samples.
+
+11.2 Pair gm from one finger
+   With the pair written as fingers, the ``ota`` bench first scaled one
+   finger's gm by twenty, which under mismatch read that finger alone. It now
+   sums the twenty fingers.

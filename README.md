@@ -1,8 +1,8 @@
 # boslf
 
-boslf is a fourth-order Butterworth low-pass filter with a 10.0 kHz cutoff, built as a leap-frog OTA-C ladder in SKY130. It is the always-on anti-aliasing stage in front of the voice-activity ADC of a low-power microcontroller, which samples a 2 pF capacitor at 80 kS/s. It draws about 1.2 uA from 1.62 V to 1.98 V over 0 C to 70 C.
+boslf is a fourth-order Butterworth low-pass filter with a 10.0 kHz cutoff, built as a leap-frog OTA-C ladder in SKY130. It is the always-on anti-aliasing stage in front of the voice-activity ADC of a low-power microcontroller, which samples a 2 pF capacitor at 80 kS/s. It draws about 1.4 uA from 1.62 V to 1.98 V over 0 C to 70 C.
 
-Four source-degenerated transconductors integrate on grounded MIM capacitors, and the fourth is closed by its own damping input. A constant-gm beta multiplier sets every gm from the same poly resistor that degenerates the OTAs, so the degeneration factor holds over process and temperature and the cutoff follows 1/(RC). A 4-bit current-steering trim DAC, whose ratio (A + c)/(B + 15 - c) is geometric to within 3.5% a step, takes out the R x C spread. A folded flipped-voltage follower drives the sampling capacitor.
+Four source-degenerated transconductors integrate on grounded MIM capacitors, and the fourth is closed by its own damping input. A constant-gm beta multiplier sets every gm from the same poly resistor that degenerates the OTAs, so the degeneration factor holds over process and temperature and the cutoff follows 1/(RC). A 4-bit three-way current-steering trim DAC, whose ratio (A + 1.2 c)/(B + 15 - c) gives equal steps of 3.3% after the OTA's degeneration, takes out the R x C spread. The four integrators and their capacitors are drawn as one core, and every figure is simulated on its extraction. A folded flipped-voltage follower drives the sampling capacitor.
 
 ## 1. Block diagram
 
@@ -18,10 +18,10 @@ The blocks are listed below, one subcircuit a file in `netlist/`.
 
 | Cell | Function | Current at tt |
 |---|---|---|
-| `boslf_ota` | PMOS pair W/L 100/0.5, each device in its own n-well tied to its source, two 500 kOhm legs to the tail, NMOS mirror with 700 kOhm source resistors | 140 nA |
-| `boslf_core` | four `boslf_ota` and four MIM arrays of 20 um x 20 um units (22.3, 22.9, 15.7 and 5.4 pF) | 560 nA |
-| `boslf_bias` | PMOS beta multiplier in weak inversion, K = 8, R_b 3.45 MOhm of res_high_po, start-up and DAC-line boost | 176 nA |
-| `boslf_trim_dac` | 84 self-cascoded NMOS units of 100 um2, A = 56, B = 13, code inverters, PMOS output diode | 140 nA |
+| `boslf_ota` | PMOS pair of twenty W 5 L 0.5 fingers a device, each device in its own n-well tied to its source, two 500 kOhm legs to the tail, NMOS mirror W/L 4/4 over 500 kOhm, tail of two strings of two W 8 L 4 | 140 nA |
+| `boslf_core` | four `boslf_ota` and four MIM arrays of 20 um x 20 um units, common-centroid with a dummy ring (21.6, 22.2, 15.2 and 5.2 pF), drawn by `layout/boslf_core.py` | 560 nA |
+| `boslf_bias` | PMOS beta multiplier in weak inversion, pair W/L 260/1 at 100 nA, K = 8, R_b 0.8 MOhm of res_high_po, start-up and DAC-line boost | 400 nA |
+| `boslf_trim_dac` | 86.5 self-cascoded NMOS cells of 400 um2 (A = 57.5, B = 14) and 15 extra fifth-cells that go to the output or to VDD, code inverters, PMOS output diode of two strings of two W 8 L 4 | 140 nA |
 | `boslf_buffer` | folded flipped-voltage follower, 200 nA follower sink, 300 nA output source, 3.3 pF compensation | 340 nA |
 | `boslf` | top level | |
 
@@ -40,61 +40,65 @@ The ADC resets its sampling capacitor to its reference, between 0.8 V and 1.0 V,
 
 ## 3. Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet), in the `signoff run signoff/boslf.toml` of the commit it is published with, unless another run is named. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C).
+Every figure below comes from the filter with its core (`boslf_core`) simulated on its extraction from the drawn layout, and the bias, trim DAC and buffer as schematics with junction areas and estimated wire loads. The figures were made by `signoff sim signoff/boslf.toml BENCH --corner CORNER` for each bench and sign-off corner, on the design of the commit they are published with, and `signoff run` in CI judges the same benches. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 4% in hand, which is all that the span needed by the crossed corners leaves.
 
-| Row | Limit | tt | slow | fast | Unit | Bench |
-|---|---|---|---|---|---|---|
-| -3 dB frequency after trim | 9.5 to 10.5 | 9.994 | 9.990 | 9.921 | kHz | `ac` |
-| Passband deviation from the Butterworth prototype to 5 kHz | at most 0.5 | 0.012 | 0.018 | 0.010 | dB | `ac` |
-| Passband deviation, worst of 10 mismatch samples at tt | at most 0.5 | 0.086 | | | dB | `ac` |
-| Attenuation at 40 kHz | at least 42 | 49.5 | 49.0 | 50.4 | dB | `ac` |
-| Output noise, 10 Hz to 20 kHz, from .noise | at most 150 (stretch 100) | 99.3 | 94.9 | 104.2 | uV rms | `noise` |
-| THD, 1 kHz, 60 mV peak | at most -40 (stretch -46) | -65.0 | -62.6 | -63.6 | dB | `thd` |
-| THD at 0.28 V and 0.38 V common mode | at most -40 | -59.4, -68.5 | -54.7, -67.6 | -58.8, -66.8 | dB | `thd` |
-| Output offset before trim, 3 sigma of 30 samples at tt | within +/-40 | -7.7 to +6.0 | | | mV | `offset` |
-| Supply current after trim, from a transient | at most 4 | 1.21 | 1.47 | 1.17 | uA | `supply` |
-| Largest step between adjacent codes | at most 3.5 | 3.42 | 3.42 | 3.38 | % | `trim` |
-| Cutoff at the reset code, 27 C and 1.8 V | printed | 9.994 | 7.920 | 13.093 | kHz | `trim` |
-| Code chosen at 27 C and 1.8 V | printed | 8 | 15 | 0 | | `trim` |
-| 1 kHz gain of the held ADC samples, from power-up | -1.0 to 0.5 | -0.138 | -0.101 | -0.164 | dB | `function` |
-| Settling after a 1 us ramp, within 2 mV of the DC output | at most 1000 | 270 | 366 | 191 | us | `startup` |
-| Settling after a 1 ms ramp, from the end of the ramp | at most 1000 | 0 | 131 | 0 | us | `startup` |
-| Buffer phase margin with 2 pF | at least 45 | 50.7 | 51.8 | 50.1 | deg | `stability` |
-| Damped integrator phase margin, code 15 | at least 60 | 89.0 | 89.2 | 88.8 | deg | `stability` |
-| Smallest buffer gain, v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9985 | 0.9986 | 0.9985 | | `buffer` |
-| Smallest DC gain, input from 0.21 V to 0.47 V after trim | at least 0.95 | 0.968 | 0.957 | 0.966 | | `range` |
+| Row | Limit | tt | slow | fast | Unit | Bench | Margin |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency after trim | 9.5 to 10.5 | 9.992 | 9.903 | 9.992 | kHz | `ac` | 40% |
+| Passband deviation from the Butterworth prototype to 5 kHz | at most 0.5 | 0.023 | 0.030 | 0.020 | dB | `ac` | 94% |
+| Passband deviation, worst of 10 mismatch samples at tt | at most 0.5 | 0.048 | | | dB | `ac` | 90% |
+| Attenuation at 40 kHz | at least 42 | 50.1 | 49.8 | 50.8 | dB | `ac` | 19% |
+| Output noise, 10 Hz to 20 kHz, from .noise | at most 150 (stretch 100) | 84.1 | 80.3 | 89.1 | uV rms | `noise` | 41% |
+| THD, 1 kHz, 60 mV peak | at most -40 (stretch -46) | -65.2 | -65.0 | -63.7 | dB | `thd` | 59% |
+| THD at 0.28 V and 0.38 V common mode | at most -40 | -61.2, -67.8 | -59.9, -68.4 | -60.1, -66.1 | dB | `thd` | 50% |
+| Output offset before trim, 30 samples at tt | 3 sigma within +/-40 | -7.8 to +6.6, sigma 2.79 | | | mV | `offset` | 79% |
+| Supply current after trim, from a transient | at most 4 | 1.44 | 1.63 | 1.47 | uA | `supply` | 59% |
+| Largest step between adjacent codes | at most 3.5 | 3.37 | 3.37 | 3.34 | % | `trim` | 4% |
+| Cutoff at the reset code, 27 C and 1.8 V | printed | 9.992 | 7.950 | 13.026 | kHz | `trim` | |
+| Code chosen at 27 C and 1.8 V | printed | 8 | 15 | 0 | | `trim` | |
+| 1 kHz gain of the held ADC samples, from power-up | -1.0 to 0.5 | -0.179 | -0.138 | -0.206 | dB | `function` | 43% |
+| Settling after a 1 us ramp, within 2 mV of the DC output | at most 1000 | 358 | 500 | 251 | us | `startup` | 50% |
+| Settling after a 1 ms ramp, from the end of the ramp | at most 1000 | 131 | 333 | 0 | us | `startup` | 67% |
+| Buffer phase margin with 2 pF | at least 45 | 50.7 | 52.0 | 49.8 | deg | `stability` | 11% |
+| Damped integrator phase margin, code 15 | at least 60 | 89.3 | 89.4 | 89.1 | deg | `stability` | 49% |
+| Smallest buffer gain, v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9986 | 0.9986 | 0.9985 | | `buffer` | 97% |
+| Smallest DC gain, input from 0.21 V to 0.47 V after trim | at least 0.95 | 0.966 | 0.964 | 0.964 | | `range` | 28% |
+| Area of the drawn core | printed | 115,897 | | | um2 | layout | |
 
-The untrimmed cutoff spans 7.92 kHz to 13.09 kHz over the process corners, a ratio of 1.653, and the trim brings every corner within 0.8% of 10.0 kHz. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended.
+The untrimmed cutoff spans 7.95 kHz to 13.03 kHz over the sign-off corners and 7.72 kHz to 13.42 kHz over every process and R/C combination, and the trim brings every sign-off corner within 1% of 10.0 kHz. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended. Every stretch row is met. The rows of the model and of the trim register and its flow are not built yet and stand in `signoff/pending`, as do the two figures below that miss what was aimed for.
 
-The rows of the model, the trim register and its flow, and the area of the drawn core are not measured yet and stand in `signoff/pending`. The 100 uV noise stretch row is missed at fast.
+The drawn core is signed off on its own by `signoff run signoff/boslf_core.toml`, with zero DRC errors in KLayout and Magic, an LVS match and one row of its own: the deviation of v4 from a Butterworth at the core's own -3 dB frequency reads 0.026, 0.030 and 0.024 dB at tt, slow and fast on the extraction (limit 0.5 dB, `core_passband` bench at code 8), where the core's cutoff is 9.99, 7.88 and 12.98 kHz. Its wiring adds 2.45 pF in all, 0.28 pF to 0.69 pF on each integrating node, and the capacitors are sized with it. The layout is shown in `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
 
-Corners that cross the sign-off pairings were run once outside CI with `make crossings`, and the trim steps over 30 mismatch samples with `make trim-mismatch`. Their results are in `doc/crossings.rst`. Two cases miss there and are listed as pending. At ss with low R and C the cutoff after trim is 10.59 kHz, and at code 15 and 70 C with high R the DC gain at the bottom of the input range falls to 0.922. Under mismatch, 4 of 30 samples step more than 3.5% between adjacent codes.
+Runs too long for CI are make targets, run once for this design and recorded in `doc/crossings.rst`:
 
-Block figures that no row holds come from `signoff sim signoff/boslf.toml BENCH --corner tt` (schematic), as `make sim` runs them. The `ota` bench gives gm = 1.687 uS for one input device at 69.6 nA (gm/I = 24.5), x = gm R/2 = 0.843 and Gm = 0.911 uS at code 8, and Gm from 0.706 uS (code 0) to 1.146 uS (code 15), a span of 1.622. The `sample` bench gives a held sample within 1.6 mV of the DC output at tt, with the capacitor reset to 0.8 V and 1.0 V on alternate samples. The `thd` bench gives -65.1 dB at v4 against -65.0 dB at out at tt, so the ladder sets the distortion.
+- `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies. Every row holds at every one of them, and the two far crossings trim to 10.401 kHz and 9.607 kHz.
+- `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. The cutoff moves -0.11% to -0.97% over temperature with the code held, against the 0.5% aimed for, and this stands in `signoff/pending`.
+- `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.265% and 3.402%, all under 3.5%.
+- `make f3db-mismatch` gives the trimmed cutoff over 30 samples. All 30 hold at tt and at ff with high R and C, and 28 of 30 at ss with low R and C and 0 C, where code 0 leaves no room (largest 10.697 kHz). The miss stands in `signoff/pending`.
+
+Block figures that no row holds come from the same `signoff sim` runs, with the block benches on their own schematics. The `ota` bench gives Gm = 0.906 uS at code 8 and tt with x = gm R/2 = 0.839, and Gm from 0.699 uS (code 0) to 1.138 uS (code 15), a span of 1.628. Over 30 samples at tt its Gm varies by 0.97% (1 sigma), of which the bias current gives 0.98% of current, the DAC ratio 0.12%, one tail against the DAC diode 1.28% and the OTA's own Gm per tail current 0.98%. The `sample` bench gives a held sample within 1.6 mV of the DC output at tt (2.4 mV at slow). The `thd` bench gives -65.4 dB at v4 against -65.2 dB at out at tt, so the ladder sets the distortion.
 
 The output noise at tt splits by block as follows (root sum of squares, 10 Hz to 20 kHz, `noise` bench).
 
 | Block | Noise at tt (uV rms) |
 |---|---|
-| `boslf_bias`, through the buffer's reference current | 70.4 |
-| `boslf_core`, four OTAs | 61.5 |
+| `boslf_core`, four OTAs | 68.0 |
+| `boslf_bias`, through the buffer's reference current | 36.5 |
 | `boslf_buffer` | 33.3 |
 | 10 kOhm source | 1.3 |
-| `boslf_trim_dac` | 1.0 |
-| Total | 99.3 |
-
-The bias core's relative current noise reaches the output through the follower's V_SG, and it is the first target for the stretch row.
+| `boslf_trim_dac` | 0.7 |
+| Total | 84.1 |
 
 ## 4. Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first runs every bench at the typical corner and prints its table, and the second runs the Python tests and the whole sign-off.
+Two commands do all the set-up on a fresh machine. The first builds the core's layout, runs every bench at the typical corner and prints its table, and the second runs the Python tests, the sign-off of the drawn core and the whole sign-off of the filter.
 
 ```
 make sim
 make test
 ```
 
-The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine (`signoff help`). Python 3.11 with numpy, scipy and pytest is installed into `.venv` by the Makefile. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, each with its reason.
+The project needs ngspice 45, Magic, netgen and KLayout (with `klayout.db` in `$PYTHON_EXE`), the SKY130 kit in `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine (`signoff help`). Python 3.11 with numpy, scipy and pytest is installed into `.venv` by the Makefile. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, each with its reason.
 
 `make synthesis` prints the time constants, node gains, noise shares and the error split of the synthesis module.
 
@@ -105,10 +109,11 @@ The folders are laid out as below.
 | Folder | Content |
 |---|---|
 | `netlist/` | hand-written SPICE subcircuits, one a file |
-| `bench/` | ngspice decks, one a measurement, and the shared fixture, bias chain, ADC sampler, loop breaks and trim search |
+| `bench/` | ngspice decks, one a measurement, the shared fixture, bias chain, ADC sampler, loop breaks and trim search, and the corner sets of the long runs |
 | `boslf/` | synthesis module (leap-frog time constants, N_H and N_G recursions, budgets) and the waveform measurements |
 | `tests/` | pytest tests, written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, failure notes and the crossed corners |
+| `layout/` | klayout.db script of the drawn core and the generator of its picture |
+| `signoff/` | sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
+| `doc/` | design review, failure notes, the crossed corners and mismatch runs, and the layout picture |
 
 The synthesis follows "Synthesis of Leap-Frog Multiple-Loop Feedback OTA-C Filters" (Sun), sections II.A and II.B.
