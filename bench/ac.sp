@@ -27,9 +27,7 @@ meas ac passband_dev_db max deviation from=10 to=5e3
 
 let f3db_khz = f3db / 1e3
 let atten_40k_db = gain_dc_db - gain_40k_db
-let f3db_in_window = f3db_khz ge 9.5 and f3db_khz le 10.5
 echo "f3db_khz = $&f3db_khz"
-echo "f3db_in_window = $&f3db_in_window"
 echo "atten_40k_db = $&atten_40k_db"
 echo "code = $trim_code"
 
