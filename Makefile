@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_high fast_high_rc_low
 CROSSING_BENCHES := ac trim noise thd supply startup stability buffer range ota bias dac
 
-.PHONY: all venv synthesis sim crossings spread trim-mismatch f3db-mismatch layout layout-png test pytest signoff clean
+.PHONY: all venv synthesis sim crossings spread trim-mismatch f3db-mismatch layout layout-png logic flow test pytest signoff clean
 
 all: venv
 
@@ -88,6 +88,18 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/boslf_core_png.py
+
+# ----------------------------------------------------------------------------
+# Trim register
+# ----------------------------------------------------------------------------
+
+# Icarus benches of the RTL
+logic: venv
+	signoff sim $(CONFIG) logic
+
+# Stock OpenROAD flow on sky130hd, timed at the slow and fast corners
+flow: venv
+	signoff sim $(CONFIG) flow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
