@@ -6,14 +6,15 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := .venv
 CONFIG     := signoff/boslf.toml
-BENCHES    := ac noise thd offset supply trim function startup stability ota buffer range sample dac bias
+BENCHES    := ac noise thd offset supply trim function startup stability ota buffer range sample dac bias model logic flow
+JOBS       ?= $(shell nproc)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_high fast_high_rc_low
 CROSSING_BENCHES := ac trim noise thd supply startup stability buffer range ota bias dac
 
-.PHONY: all venv synthesis sim crossings spread trim-mismatch f3db-mismatch layout layout-png logic flow test pytest signoff clean
+.PHONY: all venv synthesis model sim crossings spread trim-mismatch f3db-mismatch model-records layout layout-png logic flow test pytest signoff clean
 
 all: venv
 
@@ -35,12 +36,15 @@ venv: $(VENV)/.done
 synthesis: venv
 	python3 -m boslf.synthesis
 
-# Typical corner, one bench at a time, then the table that signoff leaves
-sim: venv layout
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
-	@cat build/signoff/boslf.sim.*/spec/table.md
+model: build/boslf.osdi
+
+build/boslf.osdi: model/boslf.va
+	mkdir -p build
+	openvaf $< -o $@
+
+# Every bench at the typical corner, in one call over the machine's cores
+sim: venv layout model
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim
 
 # Corners crossed against the sign-off ones, outside CI (make -k -j4 crossings)
 crossings: $(addprefix crossing-,$(CROSSINGS))
@@ -78,6 +82,14 @@ f3db-mismatch: venv
 	echo "f3db-mismatch: $$failed corners missed a row or failed"; \
 	test $$failed -eq 0
 
+# THD against amplitude and the sampled spectrum on the model, outside CI
+RECORDS := build/records
+
+model-records: venv layout model
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j 3 --out $(RECORDS)/model
+	signoff sim $(CONFIG) thd --corner tt,slow,fast --at vcm=0.28,0.33,0.38 -j $(JOBS) --out $(RECORDS)/thd
+	python3 -m boslf.model_records $(RECORDS) doc
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -109,7 +121,7 @@ pytest: venv
 	python3 -m pytest -q tests
 
 # The drawn core first, then the whole filter on its extraction
-signoff: venv layout
+signoff: venv layout model
 	signoff run signoff/boslf_core.toml
 	signoff run $(CONFIG)
 	@echo "pending rows:"; cat signoff/pending
