@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_high fast_high_rc_low
 CROSSING_BENCHES := ac trim noise thd supply startup stability buffer range ota bias dac
 
-.PHONY: all venv synthesis sim crossings spread trim-mismatch f3db-mismatch layout layout-png test pytest signoff clean
+.PHONY: all venv synthesis sim crossings spread trim-mismatch f3db-mismatch datasheet layout layout-png test pytest signoff clean
 
 all: venv
 
@@ -77,6 +77,13 @@ f3db-mismatch: venv
 	done; \
 	echo "f3db-mismatch: $$failed corners missed a row or failed"; \
 	test $$failed -eq 0
+
+# Curves of the datasheet at the sign-off corners, drawn into doc/
+DATASHEET_BENCHES := ac noise startup trim psrr
+
+datasheet: venv layout
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,slow,fast --samples 0 -j 3 --out build/datasheet
+	python3 -m boslf.datasheet build/datasheet
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -14,6 +14,11 @@ xcload   out   0     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2 pF samplin
 
 ac dec 100 10 100k
 
+* response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt vdb(out)
+
 * reference levels
 meas ac gain_dc_db find vdb(out) at=10
 let target = gain_dc_db - 3

@@ -19,5 +19,11 @@ echo "vn_out_uv = $&vn_out_uv"
 echo "code = $trim_code"
 print all > noise_split.txt
 
+* density for the datasheet
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
+
 .endc
 .end

@@ -8,7 +8,7 @@ vin        src        0   dc 0.33 ac 1
 xcload     out        0   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2 pF sampling load
 vrampvalue rampvalue  0   {ramp}                                       $ carries the ramp time into .control
 
-.save v(out)
+.save v(out) v(vdd)
 
 .control
 
@@ -25,6 +25,12 @@ set startup_stop = "$&stop_time"
 
 alter @vsupply[pwl] = [ 0 0 $startup_ramp $startup_supply ]
 tran 1u $startup_stop 0 2u uic
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(out) v(vdd)
+
 let error = abs(v(out) - $startup_dc)
 meas tran settled when error=2e-3 cross=last > /dev/null
 * an output already settled when the ramp ends counts as zero

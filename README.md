@@ -63,6 +63,7 @@ Every figure below comes from the filter with its core (`boslf_core`) simulated 
 | Damped integrator phase margin, code 15 | at least 60 | 89.3 | 89.4 | 89.1 | deg | `stability` | 49% |
 | Smallest buffer gain, v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9986 | 0.9986 | 0.9985 | | `buffer` | 97% |
 | Smallest DC gain, input from 0.21 V to 0.47 V after trim | at least 0.95 | 0.966 | 0.964 | 0.964 | | `range` | 28% |
+| Supply rejection at 1 kHz, 10 kHz and 80 kHz, after trim | printed | 51.1, 30.2, 22.6 | 50.0, 28.1, 20.2 | 52.2, 32.7, 25.1 | dB | `psrr` | |
 | Area of the drawn core | printed | 115,897 | | | um2 | layout | |
 
 The untrimmed cutoff spans 7.95 kHz to 13.03 kHz over the sign-off corners and 7.72 kHz to 13.42 kHz over every process and R/C combination, and the trim brings every sign-off corner within 1% of 10.0 kHz. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended. Every stretch row is met. The rows of the model and of the trim register and its flow are not built yet and stand in `signoff/pending`, as do the two figures below that miss what was aimed for.
@@ -98,7 +99,9 @@ make sim
 make test
 ```
 
-The project needs ngspice 45, Magic, netgen and KLayout (with `klayout.db` in `$PYTHON_EXE`), the SKY130 kit in `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine (`signoff help`). Python 3.11 with numpy, scipy and pytest is installed into `.venv` by the Makefile. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, each with its reason.
+The project needs ngspice 45, Magic, netgen and KLayout (with `klayout.db` in `$PYTHON_EXE`), the SKY130 kit in `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine (`signoff help`). Python 3.11 with numpy, scipy, pytest and matplotlib is installed into `.venv` by the Makefile. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, each with its reason.
+
+`make datasheet` runs the `ac`, `noise`, `startup`, `trim` and `psrr` benches at tt, slow and fast into `build/datasheet` and draws the curves of the datasheet from that run into `doc/` (`boslf_response.png`, `boslf_trim.png`, `boslf_noise.png` and `boslf_startup.png`). Each plot names its bench and run, and which cells were simulated on their extraction. It takes about two minutes.
 
 `make synthesis` prints the time constants, node gains, noise shares and the error split of the synthesis module.
 
@@ -110,10 +113,10 @@ The folders are laid out as below.
 |---|---|
 | `netlist/` | hand-written SPICE subcircuits, one a file |
 | `bench/` | ngspice decks, one a measurement, the shared fixture, bias chain, ADC sampler, loop breaks and trim search, and the corner sets of the long runs |
-| `boslf/` | synthesis module (leap-frog time constants, N_H and N_G recursions, budgets) and the waveform measurements |
+| `boslf/` | synthesis module (leap-frog time constants, N_H and N_G recursions, budgets), the waveform measurements and the datasheet plots |
 | `tests/` | pytest tests, written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | klayout.db script of the drawn core and the generator of its picture |
 | `signoff/` | sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
-| `doc/` | design review, failure notes, the crossed corners and mismatch runs, and the layout picture |
+| `doc/` | design review, failure notes, the crossed corners and mismatch runs, the layout picture and the datasheet curves |
 
 The synthesis follows "Synthesis of Leap-Frog Multiple-Loop Feedback OTA-C Filters" (Sun), sections II.A and II.B.
