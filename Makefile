@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_high fast_high_rc_low
 CROSSING_BENCHES := ac trim noise thd supply startup stability buffer range ota bias dac
 
-.PHONY: all venv synthesis model sim crossings spread trim-mismatch f3db-mismatch model-records layout layout-png logic flow test pytest signoff clean
+.PHONY: all venv synthesis model sim crossings spread trim-mismatch f3db-mismatch model-records datasheet layout layout-png logic flow test pytest signoff clean
 
 all: venv
 
@@ -89,6 +89,13 @@ model-records: venv layout model
 	signoff sim $(CONFIG) model --corner tt,slow,fast -j 3 --out $(RECORDS)/model
 	signoff sim $(CONFIG) thd --corner tt,slow,fast --at vcm=0.28,0.33,0.38 -j $(JOBS) --out $(RECORDS)/thd
 	python3 -m boslf.model_records $(RECORDS) doc
+
+# Curves of the datasheet at the sign-off corners, drawn into doc/
+DATASHEET_BENCHES := ac noise startup trim psrr
+
+datasheet: venv layout
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,slow,fast --samples 0 -j 3 --out build/datasheet
+	python3 -m boslf.datasheet build/datasheet
 
 # ----------------------------------------------------------------------------
 # Layout
