@@ -6,7 +6,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := .venv
 CONFIG     := signoff/boslf.toml
-BENCHES    := ac noise thd offset supply trim function startup stability ota buffer range sample dac bias model logic flow
+BENCHES    := ac noise thd offset supply trim function startup stability ota buffer range sample dac bias psrr model logic flow
 JOBS       ?= $(shell nproc)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -93,7 +93,7 @@ model-records: venv layout model
 # Curves of the datasheet at the sign-off corners, drawn into doc/
 DATASHEET_BENCHES := ac noise startup trim psrr
 
-datasheet: venv layout
+datasheet: venv layout model-records
 	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,slow,fast --samples 0 -j 3 --out build/datasheet
 	python3 -m boslf.datasheet build/datasheet
 

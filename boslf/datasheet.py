@@ -317,8 +317,7 @@ def plot_startup(data, path, text):
 # Main
 # ----------------------------------------------------------------------------
 
-# THD against amplitude comes from the Verilog-A model's own data file, not
-# from this run, and joins the list as a fifth plot once that file exists.
+# THD against amplitude and the sampled spectrum are drawn by boslf.model_records
 PLOTS = (
     ("boslf_response.png", "ac", plot_response),
     ("boslf_trim.png", "trim", plot_trim),

@@ -153,6 +153,7 @@ def plot_thd(path, curves, compared):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure.suptitle("boslf THD against input amplitude", fontsize=10)
     for corner in CORNERS:
         line, = axes.plot(AMPLITUDES_MV, curves[corner], marker="o", markersize=3,
                           label=f"model, {corner}")
@@ -178,6 +179,7 @@ def plot_spectrum(path, frequency, level_db, tone, blocker):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure.suptitle("boslf output sampled at 80 kS/s", fontsize=10)
     axes.plot(frequency / 1e3, np.maximum(level_db, -160), linewidth=0.6)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("dB of the tone")
@@ -245,9 +247,9 @@ def records(records_dir, root, plots):
         print(f"{corner:6} {thd:8.2f} {alias:16.2f}")
 
     if plots:
-        plot_thd(os.path.join(plots, "thd_amplitude.png"), curves, compared)
+        plot_thd(os.path.join(plots, "boslf_thd_amplitude.png"), curves, compared)
         frequency, level, _, _, tone, blocker = spectra["tt"]
-        plot_spectrum(os.path.join(plots, "output_spectrum.png"), frequency, level, tone, blocker)
+        plot_spectrum(os.path.join(plots, "boslf_spectrum.png"), frequency, level, tone, blocker)
 
 
 def main(arguments):
