@@ -45,6 +45,7 @@ build/boslf.osdi: model/boslf.va
 # Every bench at the typical corner, in one call over the machine's cores
 sim: venv layout model
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim
+	@cat build/sim/spec/table.md
 
 # Corners crossed against the sign-off ones, outside CI (make -k -j4 crossings)
 crossings: $(addprefix crossing-,$(CROSSINGS))

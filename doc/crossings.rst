@@ -305,3 +305,16 @@ gives 0.97% in Gm. The bias pair (now 260 um2 a device), the PMOS bias cells
 (W 8 L 8), the DAC cells (400 um2) and the tail and diode arrays (128 um2)
 were all enlarged in this pass. The tail and diode arrays are the next
 candidates, at four times their area inside the drawn core.
+
+5. Model records
+================
+
+``make model-records`` fits the model with the ``model`` bench at tt, slow and
+fast, runs the ``thd`` bench on the extracted core at 0.28 V, 0.33 V and
+0.38 V common mode at the same corners, and then uses the model alone for THD
+against amplitude (10 mV to 120 mV at 1 kHz) and for a record of 8192 samples
+at 80 kS/s with a 75.01 kHz blocker. It was run once on this design. Its
+results, model figures against the transistors' at 60 mV, are in section 8 of
+``doc/datasheet.rst``. The model reads 0 dB to 3.6 dB under the transistors
+at every corner and common mode, so the curve is a close estimate rather than
+a bound, and no point of the curve up to 120 mV comes near the -40 dB limit.

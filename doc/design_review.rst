@@ -5,7 +5,9 @@ boslf plan review
 The plan was reviewed by reading, against the specification, before any
 design work, in two rounds. No simulation was part of either round. The steps
 that closed the corners and drew the core were reviewed in a third round, and
-the change of the trim DAC's law in a fourth. Each table gives every failing
+the change of the trim DAC's law in a fourth. The cases of the third round that
+concern the model are in section 5 with the benches that now cover them. Each
+table gives every failing
 case found, its severity, the fix taken into the design, and the bench or run
 that covers it. Where the cover is still to be built, the case also stands in
 ``signoff/pending``.
@@ -122,8 +124,10 @@ fails.
      - The register sits outside the analog top level and drives
        ``t[3:0]``. Reset returns the code to 8 and clears the lock, and
        firmware must then reload the code.
-     - The register is not built yet (pending). Its bench must test the
-       sequence trim, lock, reset, reload.
+     - ``logic`` bench: the self-checking testbench runs the sequence trim,
+       lock, write attempt, reset, reload and 4,000 fixed-seed random cycles
+       against a reference model (``logic_bench`` row), and the reset test
+       counts unknown outputs (``logic_reset`` row).
 
 3. Corners, mismatch and the drawn core
 =======================================
@@ -262,3 +266,47 @@ plan, and worked the cases by hand and with a short script of the law.
      - The trimmed cutoff is reported at the sample count run, with the
        count inside the window.
      - ``make f3db-mismatch``.
+
+5. Model
+========
+
+Three cases of the third round concern the Verilog-A model. They are kept
+here with the runs that cover them now that the model is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Once the core is drawn, a model fault in the core's schematic (a
+       capacitor array left short, a damping input on the wrong node) no
+       longer reaches what is simulated, and a short array is also seen by a
+       model that reads its capacitances from the same netlist.
+     - major
+     - The model fault is a slip in the OTA schematic that the model's fit
+       simulates (each degeneration leg keeps four of its five units), so the
+       fitted gm moves while the extracted core does not.
+     - ``short_degeneration_legs`` in ``signoff run signoff/boslf.toml``:
+       gm reads 0.998 uS against 0.906 uS, the model's cutoff 10.847 kHz
+       against 9.848 kHz, and ``model_f3db`` fails at +8.6% at tt.
+   * - Node capacitance read from the netlist at the nominal 2 fF/um2 misses
+       the capacitor corner (about 11%) and the device capacitance on each
+       node (about 2% of C4), so the model's cutoff would read 11% off at
+       slow and fast.
+     - major
+     - Each node's capacitance is fitted at the corner and the chosen code
+       as Im(Y)/w at 1 kHz on the extracted core, with every node held.
+     - ``model_f3db`` at every corner (-1.44%, -1.14% and -1.72% at tt, slow
+       and fast).
+   * - A THD curve carried by a differential cubic beyond the input range
+       shows the -40 dB limit met at three times the rated amplitude, and
+       cannot show the common-mode effect that the ``thd`` bench measures.
+     - minor
+     - The sweep stops at 120 mV, where the input range row ends. The
+       model's THD is compared with the ``thd`` bench at 60 mV and both
+       common-mode ends at every corner before the curve is published, and
+       the comparison is printed beside it.
+     - ``make model-records``, its comparison in section 8 of the datasheet.

@@ -326,3 +326,29 @@ stand.
    With the pair written as fingers, the ``ota`` bench first scaled one
    finger's gm by twenty, which under mismatch read that finger alone. It now
    sums the twenty fingers.
+
+12. Model
+=========
+
+12.1 THD of the model 15 dB under the transistors
+   With only the differential cubic, the model gave -80.6 dB at 60 mV and tt
+   against -65.2 dB from the ``thd`` bench, and 10 dB to 28 dB under it over
+   the corners and common modes. At 1 kHz each OTA's differential input is
+   about 9 mV, while its inputs and output all move with the 60 mV input. The
+   second harmonic at the output (32 uV at tt) follows the OTA's output
+   current against that common voltage, which changes by 1.7 times from
+   0.28 V to 0.38 V as the transistors' second harmonic does. The model's
+   output term is now a cubic in the node voltage (go, gq, gc), fitted with
+   the OTA's inputs on its output, and it reads within 0 dB to 3.6 dB of the
+   transistors.
+
+12.2 Blocker source at zero in the transient
+   The model's transient gave the same THD at every common mode. The blocker
+   source carried the common mode as its DC value only, and its sine started
+   at 0 V, so every node ran at 0 V in the transient. The sine's offset is
+   now the common mode.
+
+12.3 Record started after its first sample
+   The first output point of a transient started at its start time lay
+   56 ns after it, so the first ADC sample had no waveform under it and the
+   record stopped. The saved waveform now starts 20 us before the record.

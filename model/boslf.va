@@ -13,18 +13,18 @@ module boslf_model(in, out, gnd);
     parameter real gm2   =     0.906e-6;    // S
     parameter real gm3   =     0.906e-6;    // S
     parameter real gm4   =     0.906e-6;    // S
-    parameter real go1   =     10.8e-9;     // S
-    parameter real go2   =     10.8e-9;     // S
-    parameter real go3   =     10.8e-9;     // S
-    parameter real go4   =     10.8e-9;     // S
-    parameter real gq1   =     0;           // S/V
-    parameter real gq2   =     0;           // S/V
-    parameter real gq3   =     0;           // S/V
-    parameter real gq4   =     0;           // S/V
-    parameter real gc1   =     0;           // S/V^2
-    parameter real gc2   =     0;           // S/V^2
-    parameter real gc3   =     0;           // S/V^2
-    parameter real gc4   =     0;           // S/V^2
+    parameter real go1   =     11.59e-9;    // S
+    parameter real go2   =     11.59e-9;    // S
+    parameter real go3   =     11.59e-9;    // S
+    parameter real go4   =     11.59e-9;    // S
+    parameter real gq1   =    -6.78e-9;     // S/V
+    parameter real gq2   =    -6.78e-9;     // S/V
+    parameter real gq3   =    -6.78e-9;     // S/V
+    parameter real gq4   =    -6.78e-9;     // S/V
+    parameter real gc1   =     21.0e-9;     // S/V^2
+    parameter real gc2   =     21.0e-9;     // S/V^2
+    parameter real gc3   =     21.0e-9;     // S/V^2
+    parameter real gc4   =     21.0e-9;     // S/V^2
     parameter real c1    =     22.32e-12;   // F
     parameter real c2    =     23.02e-12;   // F
     parameter real c3    =     15.86e-12;   // F

@@ -1,0 +1,692 @@
+=========================================================
+boslf 10 kHz fourth-order Butterworth low-pass, SKY130
+=========================================================
+
+boslf is a fourth-order Butterworth low-pass filter with a 10.0 kHz cutoff,
+built as a leap-frog OTA-C ladder. It is the always-on anti-aliasing stage in
+front of a voice-activity ADC that samples a 2 pF capacitor at 80 kS/s, and it
+draws about 1.5 uA from a 1.62 V to 1.98 V supply over 0 C to 70 C.
+
+Four source-degenerated PMOS-input transconductors integrate on grounded MIM
+capacitors, and the fourth is closed by its own damping input. A constant-gm
+beta multiplier sets every transconductance from the same poly resistor that
+degenerates the OTAs, so the cutoff follows 1/(RC) only. A 4-bit current trim
+DAC takes out the R x C spread of the kit in steps of about 3.3%, and its code
+comes from a small register outside the analog top level. A folded
+flipped-voltage follower drives the sampling capacitor.
+
+1. Block diagram
+================
+
+The signal path and the bias path are shown below.
+
+::
+
+   in --[source]--> OTA1 --v1--> OTA2 --v2--> OTA3 --v3--> OTA4 --v4--> buffer --> out --> 2 pF, 80 kS/s
+                    - v2  C1     - v3  C2     - v4  C3     - v4  C4
+   boslf_bias --idac--> boslf_trim_dac <-- t[3:0] <-- boslf_trim_reg (bus clock)
+              \                       \--vbp--> tails of OTA1 to OTA4
+               \--ibuf--> boslf_buffer
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - View
+     - Function
+   * - ``boslf_core``
+     - SPICE, drawn
+     - four integrators ``boslf_ota`` and their MIM arrays (21.6, 22.2, 15.2
+       and 5.2 pF), common-centroid with a dummy ring
+   * - ``boslf_bias``
+     - SPICE
+     - PMOS beta multiplier in weak inversion, 100 nA, with start-up
+   * - ``boslf_trim_dac``
+     - SPICE
+     - 4-bit three-way current steering, (57.5 + 1.2 c)/(14 + 15 - c)
+   * - ``boslf_buffer``
+     - SPICE
+     - folded flipped-voltage follower for the 2 pF sampling load
+   * - ``boslf``
+     - SPICE, Verilog-A model
+     - analog top level
+   * - ``boslf_trim_reg``
+     - SystemVerilog, sky130hd layout
+     - trim register with write lock, in the digital domain
+
+2. Ports
+========
+
+The analog top level ``boslf`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - ``in``
+     - input
+     - 0.33 V +/- 0.05 V common mode, 60 mV peak, source up to 10 kOhm
+   * - ``out``
+     - output
+     - in plus one PMOS V_SG, 1.0 V to 1.45 V, into the ADC's 2 pF
+   * - ``t0`` to ``t3``
+     - input
+     - static CMOS trim code, 0 or VDD
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 V to 1.98 V, 0 V
+
+The ADC must reset its sampling capacitor to a level between 0.8 V and 1.0 V
+before each acquisition, and an acquisition lasts 6.25 us.
+
+3. Trim register
+================
+
+``boslf_trim_reg`` holds the trim code and drives ``t[3:0]``. It is clocked
+by the microcontroller's 50 MHz bus clock. Its ports are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Reset value
+     - Function
+   * - ``clk``
+     - input
+     - 1
+     -
+     - bus clock, 50 MHz
+   * - ``rst_n``
+     - input
+     - 1
+     -
+     - asynchronous active-low reset, released synchronously to ``clk``
+   * - ``write``
+     - input
+     - 1
+     -
+     - write strobe, loads ``write_data`` into ``t`` while unlocked
+   * - ``write_data``
+     - input
+     - 4
+     -
+     - code to load
+   * - ``lock``
+     - input
+     - 1
+     -
+     - lock strobe, sets ``locked``
+   * - ``t``
+     - output
+     - 4
+     - 8 (4'b1000)
+     - trim code to ``t0`` to ``t3``
+   * - ``locked``
+     - output
+     - 1
+     - 0
+     - lock bit, readable
+
+A reset returns the code to 8 and clears the lock. Firmware must then load the
+code found at test for the die and set the lock, after which writes are
+ignored until the next reset. A write and a lock in the same cycle load the
+code and then lock it.
+
+4. Electrical characteristics
+=============================
+
+The table below gives every row of the specification at the three sign-off
+corners. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V,
+0 C) and fast (ff with low R and C, 1.98 V, 70 C). The code is chosen at 27 C
+and 1.8 V for each process corner and held at the corner. Every figure comes
+from ``signoff sim signoff/boslf.toml BENCH --corner CORNER`` on the design
+of this release, with ``boslf_core`` simulated on its extraction from the
+drawn layout and the bias, trim DAC and buffer as schematics with junction
+areas and estimated wire loads. The margin is the distance to the limit at the
+worst corner as a share of the limit (of the window for two-sided limits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Bench
+     - Margin
+   * - -3 dB frequency after trim
+     - 9.5 to 10.5
+     - 9.992
+     - 9.903
+     - 9.992
+     - kHz
+     - ``ac``
+     - 40%
+   * - Passband deviation from the Butterworth to 5 kHz
+     - at most 0.5
+     - 0.023
+     - 0.030
+     - 0.020
+     - dB
+     - ``ac``
+     - 94%
+   * - Attenuation at 40 kHz
+     - at least 42
+     - 50.1
+     - 49.8
+     - 50.8
+     - dB
+     - ``ac``
+     - 19%
+   * - Output noise, 10 Hz to 20 kHz, from .noise
+     - at most 150
+     - 84.1
+     - 80.3
+     - 89.1
+     - uV rms
+     - ``noise``
+     - 41%
+   * - THD, 1 kHz, 60 mV peak
+     - at most -40
+     - -65.2
+     - -65.0
+     - -63.7
+     - dB
+     - ``thd``
+     - 59%
+   * - THD at 0.28 V and 0.38 V common mode
+     - at most -40
+     - -61.2, -67.8
+     - -59.9, -68.4
+     - -60.1, -66.1
+     - dB
+     - ``thd``
+     - 50%
+   * - Output offset before trim, 3 sigma of 30 samples at tt
+     - within +/-40
+     - 8.56
+     -
+     -
+     - mV
+     - ``offset``
+     - 79%
+   * - Supply current after trim
+     - at most 4
+     - 1.44
+     - 1.63
+     - 1.47
+     - uA
+     - ``supply``
+     - 59%
+   * - 1 kHz gain of the held ADC samples
+     - -1.0 to 0.5
+     - -0.179
+     - -0.138
+     - -0.206
+     - dB
+     - ``function``
+     - 43%
+   * - Settling after a 1 us supply ramp, within 2 mV
+     - at most 1000
+     - 358
+     - 500
+     - 251
+     - us
+     - ``startup``
+     - 50%
+   * - Buffer phase margin with 2 pF
+     - at least 45
+     - 50.7
+     - 52.0
+     - 49.8
+     - deg
+     - ``stability``
+     - 11%
+   * - Damped integrator phase margin, code 15
+     - at least 60
+     - 89.3
+     - 89.4
+     - 89.1
+     - deg
+     - ``stability``
+     - 49%
+   * - Smallest DC gain, input 0.21 V to 0.47 V after trim
+     - at least 0.95
+     - 0.966
+     - 0.964
+     - 0.964
+     - 
+     - ``range``
+     - 28%
+   * - Model -3 dB frequency against the transistors
+     - -3 to 3
+     - -1.44
+     - -1.14
+     - -1.72
+     - %
+     - ``model``
+     - 21%
+
+The output noise is 84.1 uV at tt and the THD -65.2 dB, so both stretch rows
+of the specification (100 uV and -46 dB) are met. The passband deviation of
+the worst of 10 fixed-seed mismatch samples at tt is 0.048 dB. Over 30
+samples, the output offset lies between -7.8 mV and +6.6 mV with a sigma of
+2.79 mV.
+
+5. Trim
+=======
+
+The untrimmed cutoff and the code chosen at each process corner are given
+below (``trim`` bench, 27 C and 1.8 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cutoff at code 8 (kHz)
+     - Code chosen
+     - Largest step (%)
+   * - tt
+     - 9.992
+     - 8
+     - 3.37
+   * - slow
+     - 7.950
+     - 15
+     - 3.37
+   * - fast
+     - 13.026
+     - 0
+     - 3.34
+
+Each step raises the cutoff by about 3.3%, and the 16 codes span a ratio of
+1.63. Over every process and R/C combination of the kit the untrimmed cutoff
+lies between 7.72 kHz and 13.42 kHz (``make spread``). With the code held,
+the cutoff moves -0.11% to -0.97% from 0 C to 70 C. Over 30 fixed-seed
+mismatch samples at tt the largest step lies between 3.265% and 3.402%
+(``make trim-mismatch``). The trimmed cutoff of 30 samples stays within
+9.5 kHz to 10.5 kHz at tt and at ff with high R and C, and for 28 of 30 at ss
+with low R and C, 1.62 V and 0 C, where code 0 leaves no room (largest
+10.697 kHz, ``make f3db-mismatch``).
+
+.. figure:: boslf_trim.png
+
+   Cutoff against code at the three corners, with the chosen code circled.
+   Generated by ``make datasheet`` (``python3 -m boslf.datasheet``) from the
+   ``trim`` bench on the extracted core.
+
+6. Frequency response
+=====================
+
+The response after trim follows the Butterworth within 0.03 dB up to 5 kHz
+at every corner.
+
+.. figure:: boslf_response.png
+
+   Response after trim at tt, slow and fast against the 10.0 kHz Butterworth.
+   Generated by ``make datasheet`` from the ``ac`` bench on the extracted
+   core.
+
+7. Noise
+========
+
+The output noise at tt splits by block as follows (``noise`` bench, root sum
+of squares from 10 Hz to 20 kHz). ngspice's .noise gives it for the
+continuous-time filter, and the ADC's sampling is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Noise at tt (uV rms)
+   * - ``boslf_core``, four OTAs
+     - 68.0
+   * - ``boslf_bias``, through the buffer's reference current
+     - 36.5
+   * - ``boslf_buffer``
+     - 33.3
+   * - 10 kOhm source
+     - 1.3
+   * - ``boslf_trim_dac``
+     - 0.7
+   * - Total
+     - 84.1
+
+.. figure:: boslf_noise.png
+
+   Output noise density after trim at the three corners. Generated by
+   ``make datasheet`` from the ``noise`` bench on the extracted core.
+
+8. Distortion
+=============
+
+THD at 60 mV peak and 1 kHz is -65.2 dB at tt on the transistors. At 1 kHz
+every ladder node follows the input, so the distortion comes from each OTA's
+output current changing with the voltage on its output and inputs, which
+move together, more than from its differential input (about 9 mV peak). The
+distortion therefore rises towards the low end of the common-mode range,
+where the OTA mirrors approach their floor.
+
+THD against amplitude is a record too long for the transistors and is taken
+from the Verilog-A model (section 11) fitted at each corner. It is given up to
+120 mV peak, because the input range row holds down to 0.21 V, 0.12 V under
+the 0.33 V common mode. Beyond that the transistors stop following and the
+model no longer applies. The model figures below come from ``make
+model-records``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (mV peak)
+     - tt (dB)
+     - slow (dB)
+     - fast (dB)
+   * - 10
+     - -81.9
+     - -80.6
+     - -81.0
+   * - 20
+     - -75.9
+     - -74.5
+     - -74.9
+   * - 40
+     - -69.8
+     - -68.5
+     - -68.9
+   * - 60
+     - -66.3
+     - -65.0
+     - -65.4
+   * - 80
+     - -63.7
+     - -62.4
+     - -62.8
+   * - 100
+     - -61.8
+     - -60.4
+     - -60.8
+   * - 120
+     - -60.1
+     - -58.8
+     - -59.2
+
+Before the curve is used, the model was compared at 60 mV with the ``thd``
+bench on the extracted core at both ends of the common-mode range, in the same
+``make model-records`` run. The difference (model minus transistors) is given
+below. The model reads up to 3.6 dB low at 0.38 V and is within 2.4 dB at
+0.28 V and 0.33 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (V)
+     - Model (dB)
+     - Transistors (dB)
+     - Difference (dB)
+   * - tt
+     - 0.28 / 0.33 / 0.38
+     - -63.2 / -66.3 / -71.1
+     - -61.2 / -65.2 / -67.8
+     - -2.0 / -1.1 / -3.3
+   * - slow
+     - 0.28 / 0.33 / 0.38
+     - -61.3 / -65.0 / -71.2
+     - -59.9 / -65.0 / -68.4
+     - -1.4 / 0.0 / -2.9
+   * - fast
+     - 0.28 / 0.33 / 0.38
+     - -62.5 / -65.4 / -69.7
+     - -60.1 / -63.7 / -66.1
+     - -2.4 / -1.7 / -3.6
+
+.. figure:: boslf_thd_amplitude.png
+
+   THD against input amplitude from the model (lines) and from the ``thd``
+   bench on the extracted core at 60 mV and three common modes (crosses).
+   Generated by ``make model-records`` (``python3 -m boslf.model_records``).
+
+The spectrum below is the model's output sampled at 80 kS/s over 8192
+samples, with 60 mV at 1005.9 Hz and a 10 mV blocker at 75.01 kHz. The
+blocker folds to 4.99 kHz at -70.5 dB of its own input level at tt (-70.7 dB
+at slow and fast), and the THD of the sampled record is -66.3 dB.
+
+.. figure:: boslf_spectrum.png
+
+   Output of the model at tt sampled at 80 kS/s, coherent, no window.
+   Generated by ``make model-records``.
+
+9. Supply rejection
+===================
+
+The rejection of a supply ripple at ``out`` is given below
+(``psrr`` bench, -20 log10 of v(out)/v(vdd), after trim, input at DC through
+10 kOhm). The specification sets no limit for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - 1 kHz (dB)
+     - 10 kHz (dB)
+     - 80 kHz (dB)
+   * - tt
+     - 8
+     - 51.1
+     - 30.2
+     - 22.6
+   * - slow
+     - 15
+     - 50.0
+     - 28.1
+     - 20.3
+   * - fast
+     - 0
+     - 52.2
+     - 32.7
+     - 25.1
+
+The ladder itself rejects the ripple well (v4 is 36 dB down at 80 kHz at tt).
+At higher frequencies the ripple reaches the output through the buffer's
+bias current, whose mirror gates follow VDD, and through the follower's own
+supply. Note that ripple near 80 kHz folds to near DC in the ADC, so the
+supply of boslf should be filtered or taken from a quiet regulator.
+
+10. Start-up
+============
+
+From a supply ramp of 1 us the output settles within 2 mV of its final value
+after 358 us at tt, 500 us at slow and 251 us at fast. After a 1 ms ramp it
+settles 131 us, 333 us and 0 us after the end of the ramp (a value of 0 means
+that the output had settled before the ramp ended). The bias starts from zero
+at every corner. Firmware must load the trim code after every reset of the
+register, and the filter then settles within about 0.3 ms.
+
+.. figure:: boslf_startup.png
+
+   Output and supply from a 1 us supply ramp at the three corners. Generated
+   by ``make datasheet`` from the ``startup`` bench on the extracted core.
+
+11. Model
+=========
+
+``model/boslf.va`` models the ladder with four state equations,
+
+   C_k dv_k/dt = gm_k (vd_k - a3_k vd_k^3) - (go_k dv_k + gq_k dv_k^2 + gc_k dv_k^3)
+
+with dv_k = v_k - vcm and vd_k the OTA's input difference, and the buffer as
+out = shift + gain v4. It is compiled by OpenVAF (``make model``) and loaded
+into ngspice with ``pre_osdi``. The ``model`` bench fits it at each corner from
+simulations at that corner: the trim search on the transistor filter, the
+OTA schematic at the chosen code (gm and its phase at 10 kHz, a3 from a
+differential sweep of +/-80 mV, go, gq and gc from a sweep of 0.22 V to
+0.44 V with the inputs on the output), the buffer schematic (gain, shift) and
+each node of the extracted core (C_k as Im(Y)/w at 1 kHz with the four nodes
+held). The fitted parameters are given below (``signoff sim signoff/boslf.toml
+model --corner tt,slow,fast``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Code
+     - 8
+     - 15
+     - 0
+     -
+   * - gm
+     - 0.906
+     - 1.010
+     - 0.801
+     - uS
+   * - gm phase at 10 kHz
+     - -0.47
+     - -0.37
+     - -0.58
+     - deg
+   * - go
+     - 11.59
+     - 12.76
+     - 10.87
+     - nS
+   * - gq
+     - -6.78
+     - -8.78
+     - -6.65
+     - nS/V
+   * - gc
+     - 21.0
+     - 31.5
+     - 19.7
+     - nS/V^2
+   * - a3
+     - 6.78
+     - 3.08
+     - 11.09
+     - 1/V^2
+   * - C1, C2, C3, C4
+     - 22.32, 23.02, 15.86, 5.57
+     - 25.03, 25.80, 17.75, 6.22
+     - 19.77, 20.41, 14.08, 4.96
+     - pF
+   * - Buffer gain
+     - 0.99875
+     - 0.99875
+     - 0.99850
+     -
+   * - Buffer shift
+     - 0.898
+     - 0.958
+     - 0.812
+     - V
+   * - Model cutoff
+     - 9.848
+     - 9.790
+     - 9.821
+     - kHz
+   * - Transistor cutoff
+     - 9.992
+     - 9.903
+     - 9.992
+     - kHz
+   * - Model DC gain
+     - -0.234
+     - -0.232
+     - -0.250
+     - dB
+   * - Transistor DC gain
+     - -0.235
+     - -0.232
+     - -0.250
+     - dB
+
+The model's cutoff reads 1.1% to 1.7% under the transistors'. The model has
+no excess phase, while each OTA's transconductance lags by 0.37 to 0.58
+degrees at 10 kHz (the mirror pole), which raises the Q of the ladder's
+poles. The model is offset-free and holds only the four OTAs' own
+nonlinearity, so it shows neither the buffer's distortion nor the mirror floor
+below 0.21 V.
+
+12. Layout and area
+===================
+
+The core is drawn by ``layout/boslf_core.py`` (klayout.db with the kit's
+device generators run in Magic) and checked with zero DRC errors in KLayout
+and Magic and an LVS match in netgen (``signoff run signoff/boslf_core.toml``).
+Its area is 115,897 um2. Each input pair is placed A B B A, and the four
+capacitors share one common-centroid array of 20 um units with a dummy ring.
+The extracted wiring adds 0.28 pF to 0.69 pF to each integrating node, and
+the capacitors are sized with it. The bias, trim DAC and buffer are not
+drawn.
+
+.. figure:: boslf_core_layout.png
+
+   Drawn core. Generated by ``make layout-png`` from the GDS that ``make
+   layout`` builds.
+
+The trim register goes through the kit's stock OpenROAD flow on sky130hd
+(``flow`` bench, ``python3 -m boslf.flow``) at a 50 MHz clock, timed after
+routing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners with a 5% derate. The results are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Limit
+   * - Setup slack (ns)
+     - 13.195
+     - 14.946
+     - at least 0
+   * - Hold slack (ns)
+     - 1.804
+     - 0.451
+     - at least 0
+   * - Routing DRC and antenna violations
+     - 0
+     - 0
+     - 0
+
+The routed register holds 35 logic cells (5 flip-flops) on a 60 um x 60 um
+die. Its self-checking testbench predicts ``t[3:0]`` after every clock over a
+fixed-seed sequence of 4,000 random cycles and the sequence trim, lock, reset,
+reload, with no failure (``logic`` bench), and no output is unknown after
+reset in Icarus.
+
+13. Views delivered
+===================
+
+The IP ships the views listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Files
+   * - Schematics
+     - ``netlist/*.sp`` (ngspice, SKY130 devices)
+   * - Layout of the core
+     - ``layout/boslf_core.py``, GDS built by ``make layout``
+   * - Behavioural model
+     - ``model/boslf.va``, fitted per corner by the ``model`` bench
+   * - Trim register
+     - ``rtl/boslf_trim_reg.sv``, flow set-up in ``flow/``
+   * - Testbenches
+     - ``bench/``
+   * - Sign-off
+     - ``signoff/boslf.toml``, ``signoff/boslf_core.toml``

@@ -36,7 +36,19 @@ The ports are given in the table below.
 | `t0` to `t3` | input | static CMOS trim code, 0 or VDD, reset code 8 |
 | `vdd`, `vss` | supply | 1.62 V to 1.98 V, 0 V |
 
-The ADC resets its sampling capacitor to its reference, between 0.8 V and 1.0 V, before each acquisition, and an acquisition lasts 6.25 us (half the 80 kS/s period). The trim code comes from a register outside this top level, which firmware loads after every reset.
+The ADC resets its sampling capacitor to its reference, between 0.8 V and 1.0 V, before each acquisition, and an acquisition lasts 6.25 us (half the 80 kS/s period).
+
+The trim code comes from the register `boslf_trim_reg` (`rtl/boslf_trim_reg.sv`), which sits outside the analog top level in the microcontroller's digital domain, on its 50 MHz bus clock. Its ports are given below. A reset returns the code to 8 and clears the lock, and firmware must then load the die's code and set the lock, after which writes are ignored until the next reset. A write and a lock in the same cycle load the code and then lock it.
+
+| Port | Direction | Width | Reset value | Function |
+|---|---|---|---|---|
+| `clk` | input | 1 | | bus clock, 50 MHz |
+| `rst_n` | input | 1 | | asynchronous active-low reset, released synchronously to `clk` |
+| `write` | input | 1 | | write strobe, loads `write_data` into `t` while unlocked |
+| `write_data` | input | 4 | | code to load |
+| `lock` | input | 1 | | lock strobe, sets `locked` |
+| `t` | output | 4 | 8 (4'b1000) | trim code to the pins `t0` to `t3` |
+| `locked` | output | 1 | 0 | lock bit, readable |
 
 ## 3. Results
 
@@ -63,10 +75,18 @@ Every figure below comes from the filter with its core (`boslf_core`) simulated 
 | Damped integrator phase margin, code 15 | at least 60 | 89.3 | 89.4 | 89.1 | deg | `stability` | 49% |
 | Smallest buffer gain, v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9986 | 0.9986 | 0.9985 | | `buffer` | 97% |
 | Smallest DC gain, input from 0.21 V to 0.47 V after trim | at least 0.95 | 0.966 | 0.964 | 0.964 | | `range` | 28% |
-| Supply rejection at 1 kHz, 10 kHz and 80 kHz, after trim | printed | 51.1, 30.2, 22.6 | 50.0, 28.1, 20.2 | 52.2, 32.7, 25.1 | dB | `psrr` | |
+| Supply rejection at 1 kHz, 10 kHz and 80 kHz, after trim | printed | 51.1, 30.2, 22.6 | 50.0, 28.1, 20.3 | 52.2, 32.7, 25.1 | dB | `psrr` | |
+| Model -3 dB frequency against the transistors, fitted at the corner | -3 to 3 | -1.44 | -1.14 | -1.72 | % | `model` | 21% |
+| Failed checks of the trim register's self-checking testbench | 0 | 0 | | | | `logic` | |
+| Unknown outputs after reset in Icarus | 0 | 0 | | | | `logic` | |
+| Routing DRC and antenna violations of the trim register | 0 | 0 | | | | `flow` | |
+| Worst setup slack, slow and fast Liberty, 5% derate, 50 MHz | at least 0 | 13.195 | | | ns | `flow` | |
+| Worst hold slack, slow and fast Liberty, 5% derate, 50 MHz | at least 0 | 0.451 | | | ns | `flow` | |
 | Area of the drawn core | printed | 115,897 | | | um2 | layout | |
 
-The untrimmed cutoff spans 7.95 kHz to 13.03 kHz over the sign-off corners and 7.72 kHz to 13.42 kHz over every process and R/C combination, and the trim brings every sign-off corner within 1% of 10.0 kHz. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended. Every stretch row is met. The rows of the model and of the trim register and its flow are not built yet and stand in `signoff/pending`, as do the two figures below that miss what was aimed for.
+The untrimmed cutoff spans 7.95 kHz to 13.03 kHz over the sign-off corners and 7.72 kHz to 13.42 kHz over every process and R/C combination, and the trim brings every sign-off corner within 1% of 10.0 kHz. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended. Every stretch row is met. The two figures below that miss what was aimed for stand in `signoff/pending`.
+
+The model, logic and flow rows have no process corner of their own in the table's sense. The `model` bench fits the Verilog-A model (`model/boslf.va`) at each sign-off corner from the OTA and buffer schematics at the chosen code and from each node of the extracted core, and compares its cutoff with the transistor filter's, so its figures sit under the corner they were fitted at. They come from the model against the extracted core. The model reads 1.1% to 1.7% low because it has no excess phase, while each OTA lags by 0.37 to 0.58 degrees at 10 kHz. The `logic` bench runs the register's testbench (4,000 fixed-seed random cycles and the sequence trim, lock, reset, reload against a reference model) and its reset test in Icarus. The `flow` bench runs the stock OpenROAD flow on sky130hd and times the routed register at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with setup slack 13.195 and 14.946 ns and hold slack 1.804 and 0.451 ns there. These three rows are judged at tt only, as the specification's lock sets.
 
 The drawn core is signed off on its own by `signoff run signoff/boslf_core.toml`, with zero DRC errors in KLayout and Magic, an LVS match and one row of its own: the deviation of v4 from a Butterworth at the core's own -3 dB frequency reads 0.026, 0.030 and 0.024 dB at tt, slow and fast on the extraction (limit 0.5 dB, `core_passband` bench at code 8), where the core's cutoff is 9.99, 7.88 and 12.98 kHz. Its wiring adds 2.45 pF in all, 0.28 pF to 0.69 pF on each integrating node, and the capacitors are sized with it. The layout is shown in `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
 
@@ -75,6 +95,7 @@ Runs too long for CI are make targets, run once for this design and recorded in 
 - `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies. Every row holds at every one of them, and the two far crossings trim to 10.401 kHz and 9.607 kHz.
 - `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. The cutoff moves -0.11% to -0.97% over temperature with the code held, against the 0.5% aimed for, and this stands in `signoff/pending`.
 - `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.265% and 3.402%, all under 3.5%.
+- `make model-records` fits the model at tt, slow and fast, runs the `thd` bench at 0.28 V, 0.33 V and 0.38 V common mode, and uses the model for THD against amplitude up to 120 mV and a sampled record of 8192 points at 80 kS/s. At 60 mV the model reads within 0 dB to 3.6 dB of the transistors, lower at every point. These are model figures, in section 8 of the datasheet.
 - `make f3db-mismatch` gives the trimmed cutoff over 30 samples. All 30 hold at tt and at ff with high R and C, and 28 of 30 at ss with low R and C and 0 C, where code 0 leaves no room (largest 10.697 kHz). The miss stands in `signoff/pending`.
 
 Block figures that no row holds come from the same `signoff sim` runs, with the block benches on their own schematics. The `ota` bench gives Gm = 0.906 uS at code 8 and tt with x = gm R/2 = 0.839, and Gm from 0.699 uS (code 0) to 1.138 uS (code 15), a span of 1.628. Over 30 samples at tt its Gm varies by 0.97% (1 sigma), of which the bias current gives 0.98% of current, the DAC ratio 0.12%, one tail against the DAC diode 1.28% and the OTA's own Gm per tail current 0.98%. The `sample` bench gives a held sample within 1.6 mV of the DC output at tt (2.4 mV at slow). The `thd` bench gives -65.4 dB at v4 against -65.2 dB at out at tt, so the ladder sets the distortion.
@@ -90,33 +111,51 @@ The output noise at tt splits by block as follows (root sum of squares, 10 Hz to
 | `boslf_trim_dac` | 0.7 |
 | Total | 84.1 |
 
-## 4. Set-up and use
+## 4. Views
 
-Two commands do all the set-up on a fresh machine. The first builds the core's layout, runs every bench at the typical corner and prints its table, and the second runs the Python tests, the sign-off of the drawn core and the whole sign-off of the filter.
+The IP ships the views below. The datasheet, `doc/datasheet.rst`, gives the figures at every corner with their runs and the main curves.
+
+| View | Files |
+|---|---|
+| Schematics | `netlist/*.sp`, hand-written ngspice subcircuits on the SKY130 devices |
+| Layout of the core | `layout/boslf_core.py`, whose GDS is built by `make layout` into `build/layout/` |
+| Behavioural model | `model/boslf.va`, compiled by OpenVAF with `make model` and fitted at each corner by the `model` bench |
+| Trim register | `rtl/boslf_trim_reg.sv`, with its OpenROAD flow set-up in `flow/` |
+| Testbenches | `bench/` |
+| Datasheet | `doc/datasheet.rst` and its curves in `doc/` |
+
+## 5. Set-up and use
+
+Two commands do all the set-up on a fresh machine. The first builds the core's layout and the model and runs every bench at the typical corner in one `signoff sim` call over the machine's cores, printing one table. The second runs the Python tests, the sign-off of the drawn core and the whole sign-off of the filter.
 
 ```
 make sim
 make test
 ```
 
-The project needs ngspice 45, Magic, netgen and KLayout (with `klayout.db` in `$PYTHON_EXE`), the SKY130 kit in `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine (`signoff help`). Python 3.11 with numpy, scipy, pytest and matplotlib is installed into `.venv` by the Makefile. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, each with its reason.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), ngspice 45, OpenVAF, Magic, netgen and KLayout (with `klayout.db` in `$PYTHON_EXE`), Icarus Verilog, Yosys and OpenROAD with its flow scripts in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`. Python 3.11 with numpy, scipy, pytest and matplotlib is installed into `.venv` by the Makefile. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, each with its reason.
 
-`make datasheet` runs the `ac`, `noise`, `startup`, `trim` and `psrr` benches at tt, slow and fast into `build/datasheet` and draws the curves of the datasheet from that run into `doc/` (`boslf_response.png`, `boslf_trim.png`, `boslf_noise.png` and `boslf_startup.png`). Each plot names its bench and run, and which cells were simulated on their extraction. It takes about two minutes.
+`make datasheet` runs `make model-records`, then the `ac`, `noise`, `startup`, `trim` and `psrr` benches at tt, slow and fast into `build/datasheet`, and draws the curves of the datasheet into `doc/`. Each plot names its bench and run, and which cells were simulated on their extraction. It takes about six minutes.
 
 `make synthesis` prints the time constants, node gains, noise shares and the error split of the synthesis module.
 
-## 5. Repository
+## 6. Repository
 
 The folders are laid out as below.
 
 | Folder | Content |
 |---|---|
 | `netlist/` | hand-written SPICE subcircuits, one a file |
-| `bench/` | ngspice decks, one a measurement, the shared fixture, bias chain, ADC sampler, loop breaks and trim search, and the corner sets of the long runs |
-| `boslf/` | synthesis module (leap-frog time constants, N_H and N_G recursions, budgets), the waveform measurements and the datasheet plots |
+| `model/` | Verilog-A model of the ladder |
+| `rtl/` | trim register in SystemVerilog |
+| `flow/` | OpenROAD flow settings and constraints of the trim register |
+| `bench/` | ngspice decks, one a measurement, the shared fixture, bias chain, ADC sampler, loop breaks and trim search, the model's fitting decks, the register's testbenches, and the corner sets of the long runs |
+| `boslf/` | synthesis module (leap-frog time constants, N_H and N_G recursions, budgets), the waveform measurements, the model fit and records, the logic and flow runners and the datasheet plots |
 | `tests/` | pytest tests, written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | klayout.db script of the drawn core and the generator of its picture |
 | `signoff/` | sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
-| `doc/` | design review, failure notes, the crossed corners and mismatch runs, the layout picture and the datasheet curves |
+| `doc/` | datasheet, design review, failure notes, the crossed corners and mismatch runs, and the curves and layout picture |
+
+Four faults are planted as patches in `tests/faults/`, each applied by `signoff run` to a copy: the trim pins reversed at the top level (fails `trim_step`), the OTA's degeneration legs one unit short (fails `model_f3db`), a capacitor unit drawn on the wrong node (fails LVS of the core) and a lock that survives reset (fails `logic_bench`).
 
 The synthesis follows "Synthesis of Leap-Frog Multiple-Loop Feedback OTA-C Filters" (Sun), sections II.A and II.B.
