@@ -20,6 +20,7 @@ import sys
 import numpy as np
 
 from boslf.measure import MeasureError, read_wrdata, thd_db
+from boslf.model_fit import SPICEINIT
 
 
 CORNERS = ("tt", "slow", "fast")
@@ -37,11 +38,6 @@ BLOCKER_BIN = 7681
 TONE_MV = 60
 BLOCKER_MV = 10
 SETTLE = 5e-3
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-"""
-
 
 class RecordError(RuntimeError):
     pass
