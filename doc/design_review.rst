@@ -290,8 +290,9 @@ here with the runs that cover them now that the model is built.
        simulates (each degeneration leg keeps four of its five units), so the
        fitted gm moves while the extracted core does not.
      - ``short_degeneration_legs`` in ``signoff run signoff/boslf.toml``:
-       gm reads 0.998 uS against 0.906 uS, the model's cutoff 10.847 kHz
-       against 9.848 kHz, and ``model_f3db`` fails at +8.6% at tt.
+       at tt gm reads 0.998 uS against 0.906 uS and the model's cutoff
+       10.844 kHz against 9.848 kHz, and ``model_f3db`` fails at +8.5%,
+       +11.5% and +5.9% at tt, slow and fast.
    * - Node capacitance read from the netlist at the nominal 2 fF/um2 misses
        the capacitor corner (about 11%) and the device capacitance on each
        node (about 2% of C4), so the model's cutoff would read 11% off at
