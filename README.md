@@ -135,7 +135,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), ngspice 45, OpenVAF, Magic, netgen and KLayout (with `klayout.db` in `$PYTHON_EXE`), Icarus Verilog, Yosys and OpenROAD with its flow scripts in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`. Python 3.11 with numpy, scipy, pytest and matplotlib is installed into `.venv` by the Makefile. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, each with its reason.
 
-`make datasheet` runs `make model-records`, then the `ac`, `noise`, `startup`, `trim` and `psrr` benches at tt, slow and fast into `build/datasheet`, and draws the curves of the datasheet into `doc/`. Each plot names its bench and run, and which cells were simulated on their extraction. It takes about six minutes.
+`make datasheet` runs `make model-records`, then the `ac`, `noise`, `startup`, `trim` and `psrr` benches at tt, slow and fast into `build/datasheet`, and draws the curves of the datasheet into `doc/`. Each plot names its bench and run, and which cells were simulated on their extraction. It takes a few minutes on 8 cores.
 
 `make synthesis` prints the time constants, node gains, noise shares and the error split of the synthesis module.
 
