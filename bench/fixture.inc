@@ -2,9 +2,9 @@
 * fixture.inc  boslf with its source, supply and trim pins
 * ----------------------------------------------------------------------------
 * The deck must name its input source vin, from node src with ac 1, for the
-* trim search.
+* trim search. The cells come from signoff (or from the model fit's own
+* netlist), so only the top level is included here.
 
-.include $ROOT/netlist/boslf_core.sp
 .include $ROOT/netlist/boslf.sp
 
 * supply

@@ -76,14 +76,19 @@ def require(values, names, deck):
     return [values[name] for name in names]
 
 
-def run_deck(template, run_dir, root, name):
-    """Copies a deck into the run folder with $ROOT filled in and runs it."""
+def run_deck(template, run_dir, root, name, preamble=""):
+    """Copies a deck into the run folder with $ROOT filled in and runs it.
+
+    preamble goes after the deck's title line.
+    """
     with open(template) as handle:
-        text = handle.read().replace("$ROOT", root)
+        title, _, body = handle.read().replace("$ROOT", root).partition("\n")
     path = os.path.join(run_dir, name)
     with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=run_dir, capture_output=True, text=True)
+        handle.write(title + "\n" + preamble + body)
+    # included benches name their own includes through $ROOT
+    result = subprocess.run(["ngspice", "-b", name], cwd=run_dir, capture_output=True, text=True,
+                            env=dict(os.environ, ROOT=root))
     with open(path + ".log", "w") as handle:
         handle.write(result.stdout)
         handle.write(result.stderr)
@@ -177,10 +182,11 @@ def fit(root, run_dir, header, netlist):
         handle.write(f".include {header}\n.include {netlist}\n")
     bench = os.path.join(root, "bench", "model")
 
-    # trim search on the transistors
-    text = run_deck(os.path.join(bench, "filter_ac.sp"), run_dir, root, "filter_ac.sp")
+    # trim search on the transistors, the ac bench itself
+    text = run_deck(os.path.join(root, "bench", "ac.sp"), run_dir, root, "ac.sp",
+                    preamble=".include corner.inc\n")
     transistor_khz, transistor_gain_db, code = require(
-        figures(text), ["f3db_khz", "gain_dc_db", "code"], "filter_ac.sp")
+        figures(text), ["f3db_khz", "gain_dc_db", "code"], "ac.sp")
     code = int(round(code))
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 

@@ -14,13 +14,12 @@ import csv
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
 
 from boslf.measure import MeasureError, read_wrdata, thd_db
-from boslf.model_fit import SPICEINIT
+from boslf.model_fit import SPICEINIT, FitError, run_deck
 
 
 CORNERS = ("tt", "slow", "fast")
@@ -93,16 +92,7 @@ def run_model(work, root, card, common_mode, amplitude, frequency, blocker, bloc
         handle.write(f".param vcm = {common_mode} amplitude = {amplitude} frequency = {frequency}\n")
         handle.write(f".param blocker = {blocker} blocker_frequency = {blocker_frequency}\n")
         handle.write(f".tran {step} {stop} {start} {step}\n")
-    with open(os.path.join(root, "bench", "model", "model_tran.sp")) as handle:
-        deck = handle.read().replace("$ROOT", root)
-    with open(os.path.join(work, "model_tran.sp"), "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "model_tran.sp"], cwd=work,
-                            capture_output=True, text=True)
-    with open(os.path.join(work, "model_tran.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RecordError(f"{work}: ngspice exited with {result.returncode}")
+    run_deck(os.path.join(root, "bench", "model", "model_tran.sp"), work, root, "model_tran.sp")
     time, (out,) = read_wrdata(os.path.join(work, "tran.txt"), 1)
     return time, out
 
@@ -255,7 +245,7 @@ def main(arguments):
     plots = arguments[1] if len(arguments) == 2 else None
     try:
         records(os.path.abspath(arguments[0]), os.getcwd(), plots)
-    except (RecordError, MeasureError, OSError, ValueError) as error:
+    except (RecordError, FitError, MeasureError, OSError, ValueError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1
     return 0
