@@ -1,38 +1,16 @@
 # ----------------------------------------------------------------------------
 # boslf_core.py  drawn core, four OTAs and their MIM arrays
 # ----------------------------------------------------------------------------
-import os
-import pathlib
-import subprocess
-
 import klayout.db as db
+
+from primitives import (LI, M1, M2, M3, M4, M5, VIA1, Placed, box, finish, generate_devices, label,
+                        mos_features, pad, strap, via, wire)
 
 # trimmed plates, square side in um
 TRIM_C1 = 15.65
 TRIM_C2 = 12.32
 TRIM_C3 = 16.85
 TRIM_C4 = 13.30
-
-BUILD = pathlib.Path("build/layout")
-RCFILE = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
-M3, VIA3, M4, VIA4, M5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
-LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
-
-# cut, cut size, pad below, pad above; pads keep the enclosure and area rules
-CUTS = {
-    M1: (MCON, 0.17, (LI, 0.17), (M1, 0.29)),
-    M2: (VIA1, 0.15, (M1, 0.32), (M2, 0.32)),
-    M3: (VIA2, 0.20, (M2, 0.37), (M3, 0.50)),
-    M4: (VIA3, 0.20, (M3, 0.50), (M4, 0.50)),
-    M5: (VIA4, 0.80, (M4, 1.20), (M5, 1.60)),
-}
-STACK = [LI, M1, M2, M3, M4, M5]
 
 # ----------------------------------------------------------------------------
 # Capacitor floorplan
@@ -59,44 +37,6 @@ PITCH_X, PITCH_Y = 22.0, 21.0
 TRACK = {"1": -6.3, "2": -2.1, "3": 2.1, "4": 6.3}
 NODE = {"1": "1", "2": "2", "3": "3", "4": "4", "a": "1", "b": "2", "c": "3", "d": "4"}
 
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
-
-
-def pad(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via(cell, x, y, low, high, nx=1, ny=1):
-    """Cuts from layer low up to layer high at (x, y), with their pads."""
-    for upper in STACK[STACK.index(low) + 1:STACK.index(high) + 1]:
-        cut, size, (below, pad_below), (above, pad_above) = CUTS[upper]
-        pitch = 2 * size
-        span_x, span_y = (nx - 1) * pitch, (ny - 1) * pitch
-        for i in range(nx):
-            for j in range(ny):
-                pad(cell, cut, x - span_x / 2 + i * pitch, y - span_y / 2 + j * pitch, size)
-        for layer, extra in ((below, pad_below - size), (above, pad_above - size)):
-            box(cell, layer, x - span_x / 2 - size / 2 - extra / 2, y - span_y / 2 - size / 2 - extra / 2,
-                x + span_x / 2 + size / 2 + extra / 2, y + span_y / 2 + size / 2 + extra / 2)
-
-
-def wire(cell, layer, x0, y0, x1, y1, width):
-    """A straight wire between two points, horizontal or vertical."""
-    half = width / 2
-    box(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-
-
-def label(cell, layer, x, y, text):
-    cell.shapes(cell.layout().layer(*LABEL[layer])).insert(db.DText(text, snap(x), snap(y)))
-
 # ----------------------------------------------------------------------------
 # Kit devices, drawn by Magic's generators
 # ----------------------------------------------------------------------------
@@ -118,54 +58,6 @@ DEVICES = {
     "mirror": "sky130_fd_pr__nfet_01v8 w 4 l 4 nf 1 botc 0",
 }
 
-
-def generate_devices():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for index, (name, device) in enumerate(DEVICES.items()):
-        generator, params = device.split(" ", 1)
-        lines.append(f"box 0um {300 * index}um 0um {300 * index}um")
-        lines.append(f"magic::gencell sky130::{generator} {name} {params}")
-    lines += ["select top cell", "cellname rename (UNNAMED) devices", "gds write devices.gds", "quit -noprompt"]
-    (BUILD / "devices.tcl").write_text("\n".join(lines) + "\n")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", RCFILE, "devices.tcl"],
-                   cwd=BUILD, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    layout = db.Layout()
-    layout.read(str(BUILD / "devices.gds"))
-    placed = sorted(layout.cell("devices").each_inst(), key=lambda inst: inst.dtrans.disp.y)
-    return layout, {name: inst.cell for name, inst in zip(DEVICES, placed)}
-
-
-class Placed:
-    """A device cell placed by its lower-left corner, with its shapes in the parent's frame."""
-
-    def __init__(self, parent, device, x, y):
-        self.device = device
-        bbox = device.dbbox()
-        self.shift = db.DVector(snap(x - bbox.left), snap(y - bbox.bottom))
-        parent.insert(db.DCellInstArray(device.cell_index(), db.DTrans(self.shift)))
-        self.bbox = bbox.moved(self.shift)
-
-    def boxes(self, layer, keep=lambda b: True):
-        index = self.device.layout().find_layer(*layer)
-        found = [shape.dbbox().moved(self.shift) for shape in self.device.shapes(index).each()]
-        return sorted((b for b in found if keep(b)), key=lambda b: (b.left, b.bottom))
-
-
-def mos_features(mos):
-    stripes = mos.boxes(M1, lambda b: b.height() > 1.0)
-    gates = mos.boxes(M1, lambda b: b.height() < 0.5)
-    ring = mos.boxes(LI, lambda b: b.width() > 0.8 * mos.bbox.width())
-    contacts = mos.boxes(LI, lambda b: b.height() > 1.0 and b.width() < 0.3)[1:-1]
-    return stripes, gates, ring, contacts
-
-
-def strap(cell, stripes, y):
-    """Via1 on each stripe at height y and an m2 bar across them."""
-    for stripe in stripes:
-        box(cell, M1, stripe.center().x - 0.13, y - 0.16, stripe.center().x + 0.13, y + 0.16)
-        pad(cell, VIA1, stripe.center().x, y, 0.15)
-    box(cell, M2, stripes[0].center().x - 0.16, y - 0.16, stripes[-1].center().x + 0.16, y + 0.16)
 
 # ----------------------------------------------------------------------------
 # One OTA
@@ -363,7 +255,7 @@ CONNECT = [("in", "v2", "v1"), ("v1", "v3", "v2"), ("v2", "v4", "v3"), ("v3", "i
 
 
 def core():
-    layout, device = generate_devices()
+    layout, device = generate_devices(DEVICES, "boslf_core_devices")
     top = layout.create_cell("boslf_core")
     ota_cell, pins, ota_top = ota(layout, device)
     for index in range(4):
@@ -411,8 +303,7 @@ def core():
     label(top, M1, 2.0, RAIL / 2, "vss")
     label(top, M1, 2.0, ota_top - 0.6 - RAIL / 2, "vdd")
 
-    layout.delete_cell(layout.cell("devices").cell_index())
-    layout.write(str(BUILD / "boslf_core.gds"))
+    finish(layout, "boslf_core_devices", "boslf_core")
 
 
 if __name__ == "__main__":
