@@ -102,12 +102,17 @@ datasheet: venv layout model-records
 # Layout
 # ----------------------------------------------------------------------------
 
-# klayout.db lives in the EDA Python, not in the project's venv
+# klayout.db lives in the EDA Python, not in the project's venv. The macro
+# reads the four leaves' GDS, and Magic writes its LEF.
+LEAVES := boslf_core boslf_trim_dac boslf_bias boslf_buffer
+
 layout:
-	$(PYTHON_EXE) layout/boslf_core.py
+	for leaf in $(LEAVES); do $(PYTHON_EXE) layout/$$leaf.py || exit 1; done
+	$(PYTHON_EXE) layout/boslf.py
 
 layout-png: layout
-	$(PYTHON_EXE) layout/boslf_core_png.py
+	$(PYTHON_EXE) layout/layout_png.py boslf_core
+	$(PYTHON_EXE) layout/layout_png.py boslf
 
 # ----------------------------------------------------------------------------
 # Trim register
@@ -128,11 +133,25 @@ flow: venv
 pytest: venv
 	python3 -m pytest -q tests
 
-# The drawn core first, then the whole filter on its extraction
+# Two streams side by side: the whole filter on most of the cores, and the
+# drawn leaves, the macro and the differential mode one after another on the
+# rest. Each log is printed whole once both have ended.
+FILTER_JOBS := 6
+BLOCK_JOBS  := 2
+BLOCKS      := boslf_core boslf_bias boslf_trim_dac boslf_buffer boslf_macro boslf_fd
+LOGS        := build/logs
+
 signoff: venv layout model
-	signoff run signoff/boslf_core.toml
-	signoff run $(CONFIG)
-	@echo "pending rows:"; cat signoff/pending
+	@mkdir -p $(LOGS)
+	@{ signoff run $(CONFIG) -j $(FILTER_JOBS) > $(LOGS)/boslf.log 2>&1; echo $$? > $(LOGS)/boslf.status; } & \
+	failed=0; \
+	for config in $(BLOCKS); do \
+	  signoff run signoff/$$config.toml -j $(BLOCK_JOBS) > $(LOGS)/$$config.log 2>&1 || failed=1; \
+	done; \
+	wait; \
+	for config in $(BLOCKS) boslf; do cat $(LOGS)/$$config.log; echo; done; \
+	echo "pending rows:"; cat signoff/pending; \
+	test "$$(cat $(LOGS)/boslf.status)" = 0 && test $$failed = 0
 
 test: pytest signoff
 

@@ -10,6 +10,7 @@ vt1      t1    0     0
 vt2      t2    0     0
 vt3      t3    0     {vdd}
 
-xbias    idac  ibuf  vdd   0     boslf_bias
+xbias    idacb ibuf  vdd   0     boslf_bias
+vidac    idacb idac  0
 xdac     idac  vbp   t0 t1 t2 t3 vdd 0     boslf_trim_dac
-cwvbp    vbp   0     60f                    $ estimated wire load, tail line
+cwvbp    vbp   0     11f                    $ tail line, from the macro's extraction

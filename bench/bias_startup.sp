@@ -20,26 +20,49 @@ xdac  idac vbp vss vss vss vdd vdd vss boslf_trim_dac
 xbufd ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * four OTA tail stand-ins, the OTA tail array on vbp, each into a 0.3 V load
-xt1a  t1a   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt1b  l1    vbp t1a vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt1c  t1c   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt1d  l1    vbp t1c vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2a  t2a   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2b  l2    vbp t2a vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2c  t2c   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2d  l2    vbp t2c vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt3a  t3a   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt3b  l3    vbp t3a vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt3c  t3c   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt3d  l3    vbp t3c vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt4a  t4a   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt4b  l4    vbp t4a vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt4c  t4c   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt4d  l4    vbp t4c vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt1a  t1a   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt1b  l1    vbp t1a vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt1c  t1c   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt1d  l1    vbp t1c vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt2a  t2a   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt2b  l2    vbp t2a vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt2c  t2c   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt2d  l2    vbp t2c vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt3a  t3a   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt3b  l3    vbp t3a vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt3c  t3c   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt3d  l3    vbp t3c vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt4a  t4a   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt4b  l4    vbp t4a vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt4c  t4c   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt4d  l4    vbp t4c vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vl1   l1    0  0.3
 vl2   l2    0  0.3
 vl3   l3    0  0.3
 vl4   l4    0  0.3
+
+* start-up and boost copies
+* The extraction renames the bias's devices, so their currents come from kit
+* copies whose terminals follow the bias's own nodes through unity buffers and
+* draw nothing from them. The pull of xsu is read on the pull-downs xsd and xsl,
+* which carry all of it once ok has settled and, being saturated, do not follow
+* the few millivolts across xsu.
+esdg  sdg   0  xbias.gn 0 1
+esdd  sdd   0  xbias.ok 0 1
+vsd   sdd   sdi  0
+xsd   sdi   sdg  0    0    sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of the start-up pull-down
+vsl   sdd   sli  0
+xsl   sli   0    0    0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the leak
+eskg  skg   0  xbias.ok 0 1
+eskd  skd   0  xbias.gn 0 1
+esks  sks   0  vddb     0 1
+vsk   sks   ski  0
+xsk   skd   skg  ski  sks  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the kick
+eswd  swd   0  xbias.bb 0 1
+eswg  swg   0  xbias.fc 0 1
+esws  sws   0  idac     0 1
+vsw   swd   swi  0
+xsw   swi   swg  sws  0    sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the boost switch
 
 * Gear integration: the trapezoidal rule leaves a false supply current of tens
 * of nA long after the loop has settled.
@@ -49,8 +72,7 @@ vl4   l4    0  0.3
 .control
 set noaskquit
 save par vdd idac ibuf vbp xbias.gp xbias.gn xbias.gq xbias.ok vddb#branch vl1#branch
-+ @m.xbias.xsu.msky130_fd_pr__pfet_01v8[id] @m.xbias.xsk.msky130_fd_pr__pfet_01v8[id]
-+ @m.xbias.xbsw.msky130_fd_pr__nfet_01v8[id]
++ vsd#branch vsl#branch vsk#branch vsw#branch
 run
 
 * settling of one tail
@@ -70,10 +92,10 @@ let settle_us = (time[k+1] - tramp) * 1e6
 * idle currents after settling
 let ibias = -i(vddb)
 let idd_bias_na = ibias[n-1] * 1e9
-let ipull = @m.xbias.xsu.msky130_fd_pr__pfet_01v8[id]
-let ikick = @m.xbias.xsk.msky130_fd_pr__pfet_01v8[id]
+let ipull = i(vsd) + i(vsl)
+let ikick = i(vsk)
 let istartup_na = (abs(ipull[n-1]) + abs(ikick[n-1])) * 1e9
-let iswitch = @m.xbias.xbsw.msky130_fd_pr__nfet_01v8[id]
+let iswitch = i(vsw)
 let iboost_na = abs(iswitch[n-1]) * 1e9
 let itail_na = ifinal * 1e9
 let vidac = idac[n-1]

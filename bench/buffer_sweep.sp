@@ -4,11 +4,11 @@ boslf buffer over the v4 range
 * ----------------------------------------------------------------------------
 
 .include $ROOT/bench/bias_chain.inc
-xtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one OTA tail as the DAC's load
+xtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ a tail device of W/L 2 as the DAC's load
 vtail    tail  0     dc 1.0
 
 vin      in    0     dc 0.33
-xdut     in    out   ibuf  vdd   0     boslf_buffer
+xdut     in    out   x     x     ibuf  vdd   0     boslf_buffer
 xcload   out   0     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2 pF sampling load
 
 .control
@@ -24,7 +24,7 @@ let gain = deriv(v(out))
 let gain_min = vecmin(gain)
 let out_min_v = vecmin(v(out))
 let out_max_v = vecmax(v(out))
-let vsd_follower = v(out) - v(xdut.x)
+let vsd_follower = v(out) - v(x)
 let vsd_follower_min_v = vecmin(vsd_follower)
 let vsd_source = v(vdd) - v(out)
 let vsd_source_min_v = vecmin(vsd_source)

@@ -14,7 +14,7 @@ xrsource src   in    0     sky130_fd_pr__res_high_po w=1.41 l=42.2   $ 10 kOhm
 
 * core with its damping loop closed, buffer and sampling load on v4
 xcore    in    v4    v4    vbp   vdd   0     boslf_core
-xbuffer  v4    out   ibuf  vdd   0     boslf_buffer
+xbuffer  v4    out   xb    xb    ibuf  vdd   0     boslf_buffer
 xcload   out   0     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2 pF sampling load
 
 .save v(v4)

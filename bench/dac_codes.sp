@@ -19,9 +19,19 @@ vt3   t3    0  0
 
 xdut  iin vbp t0 t1 t2 t3 vdda vss boslf_trim_dac
 
+* replica of the output diode, its drain held at vbp
+* The DAC's supply pin also carries the dumped extra strings, so the diode
+* current is read from this copy at the diode's own bias.
+xra   ra    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ W 16 L 8: the output diode, first of a string
+xrb   rd    vbp  ra   vdd  sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ second in series
+xrc   rc    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ second string
+xrd   rd    vbp  rc   vdd  sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ second in series
+vrep  rd    rx   0
+erep  rx    0    vbp  0    1
+
 .control
 set noaskquit
-save vdd iin vbp vdac#branch @m.xdut.xpoutb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpoutd.msky130_fd_pr__pfet_01v8[id]
+save vdd iin vbp vdac#branch vrep#branch
 op
 let vnow = v(vdd)
 setplot const
@@ -41,8 +51,7 @@ while c < 16
   alter vt2 = $&b2
   alter vt3 = $&b3
   op
-  * the diode current alone; the supply also carries the dumped extra strings
-  let iout[c] = (abs(@m.xdut.xpoutb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xpoutd.msky130_fd_pr__pfet_01v8[id])) * 1e9
+  let iout[c] = abs(i(vrep)) * 1e9
   let inow = const.iout[c]
   echo iout_c{$&c}_na = $&inow
   let c = c + 1

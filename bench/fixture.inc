@@ -1,22 +1,16 @@
 * ----------------------------------------------------------------------------
-* fixture.inc  boslf with its source, supply and trim pins
+* fixture.inc  boslf with its pins and the top level's wiring
 * ----------------------------------------------------------------------------
-* The deck must name its input source vin, from node src with ac 1, for the
-* trim search. The cells come from signoff (or from the model fit's own
-* netlist), so only the top level is included here.
+* The top level is a netlist of the drawn leaves, so the wiring between them
+* is added here. Each value is the net's capacitance in the flat extraction
+* of the macro (signoff extract signoff/boslf_macro.toml) less that of the
+* same net in the leaves' own extractions, coupling counted to ground.
 
-.include $ROOT/netlist/boslf.sp
+.include $ROOT/bench/pins.inc
 
-* supply
-vsupply  vdd   0     {vdd}
-
-* trim code, static pins
-vt0      t0    0     0
-vt1      t1    0     0
-vt2      t2    0     0
-vt3      t3    0     {vdd}
-
-* 10 kOhm source, kit poly
-xrsource src   in    0     sky130_fd_pr__res_high_po w=1.41 l=42.2   $ 10 kOhm
-
-xdut     in out t0 t1 t2 t3 vdd 0   boslf
+* top-level wiring
+cwvbp    xdut.vbp   0    11f
+cwidac   xdut.idac  0    17f
+cwibuf   xdut.ibuf  0    29f
+cwv4     xdut.v4    0    4f
+cwout    xdut.out   0    7f

@@ -5,7 +5,7 @@ boslf_ota transconductance at the reset code
 
 .include $ROOT/netlist/boslf_ota.sp
 .include $ROOT/bench/bias_chain.inc
-xbuffer  vbuf  vbufout ibuf vdd 0  boslf_buffer                      $ the reference's own load
+xbuffer  vbuf  vbufout vbufx vbufx ibuf vdd 0  boslf_buffer          $ the reference's own load
 vbuf     vbuf  0     dc 0.33
 
 * inputs at 0.33 V, output held at 0.33 V
@@ -68,23 +68,15 @@ let itail_na = (abs(@m.xdut.xmtailb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.
 let gm_us  = gm * 1e6
 let gm_over_id = gm / id
 
-* shares of the tail current
-let idac = 0
-let idac = idac + abs(@m.xbias.xqo0.msky130_fd_pr__pfet_01v8[id])
-let idac = idac + abs(@m.xbias.xqo1.msky130_fd_pr__pfet_01v8[id])
-let idac = idac + abs(@m.xbias.xqo2.msky130_fd_pr__pfet_01v8[id])
-let idac = idac + abs(@m.xbias.xqo3.msky130_fd_pr__pfet_01v8[id])
-let idac = idac + abs(@m.xbias.xqo4.msky130_fd_pr__pfet_01v8[id])
-let idac = idac + abs(@m.xbias.xqo5.msky130_fd_pr__pfet_01v8[id])
-let idac = idac + abs(@m.xbias.xqo6.msky130_fd_pr__pfet_01v8[id])
-let idiode = abs(@m.xdac.xpoutb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac.xpoutd.msky130_fd_pr__pfet_01v8[id])
+* tail current per DAC input current
+* The bias and the DAC are drawn, so their inner devices are not named in the
+* simulated netlist. The DAC's input current is read at its port.
+let idac = abs(i(vidac))
 let itail = abs(@m.xdut.xmtailb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmtaild.msky130_fd_pr__pfet_01v8[id])
 let idac_na = idac * 1e9
-let dac_ratio = idiode / idac
-let tail_ratio = itail / idiode
+let tail_per_idac = itail / idac
 echo "idac_na = $&idac_na"
-echo "dac_ratio = $&dac_ratio"
-echo "tail_ratio = $&tail_ratio"
+echo "tail_per_idac = $&tail_per_idac"
 set tail_current = "$&itail_na"
 echo "gm_us = $&gm_us"
 echo "gm_over_id = $&gm_over_id"

@@ -5,11 +5,11 @@ boslf buffer into the ADC sampling capacitor
 
 .include $ROOT/bench/bias_chain.inc
 .include $ROOT/bench/adc_sampler.inc
-xtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one OTA tail as the DAC's load
+xtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ a tail device of W/L 2 as the DAC's load
 vtail    tail  0     dc 1.0
 
 vin      in    0     dc 0.33
-xdut     in    out   ibuf  vdd   0     boslf_buffer
+xdut     in    out   x     x     ibuf  vdd   0     boslf_buffer
 xadc     out   cs    vdd   0     adc_sampler
 
 .save v(out) v(cs)

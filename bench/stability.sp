@@ -10,12 +10,12 @@ xcload   out   0     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2 pF samplin
 .control
 
 * Both loops close inside the IP, so the deck as simulated is copied with the
-* core's damping input inn4 moved off v4 and the buffer follower's drain moved
-* to a new node xd. A grep that finds no such line leaves no copy, and the run
-* fails at the source below rather than measuring a closed loop.
-shell sh -c "grep -q '^xm1 x in out out ' cells.spice && sed -e 's/^xm1 x in out out /xm1 xd in out out /' cells.spice > cells_open.spice"
-shell sh -c "grep -q '^xcore *in *v4 *v4 ' run.sp && sed -n '1,/^\.control/p' run.sp | sed -e '/^\.control/d' -e 's/^\.include cells\.spice/.include cells_open.spice/' -e 's/^xcore *in *v4 *v4 /xcore in inn4 v4 /' > open_body.spice"
-shell sh -c "test -s cells_open.spice && test -s open_body.spice && cat open_body.spice $ROOT/bench/loop_breaks.inc > open.sp && echo .end >> open.sp"
+* core's damping input inn4 moved off v4 and the buffer's fd port moved off X
+* to a new node xd. The buffer's instance line must match exactly once. A grep
+* that finds no such line, or two, leaves no copy, and the run fails at the
+* source below rather than measuring a closed loop.
+shell sh -c "grep -q '^xcore *in *v4 *v4 ' run.sp && grep -c '^xbuffer  *v4  *out  *xb  *xb ' run.sp | grep -qx 1 && sed -n '1,/^\.control/p' run.sp | sed -e '/^\.control/d' -e 's/^xcore *in *v4 *v4 /xcore in inn4 v4 /' -e 's/^xbuffer  *v4  *out  *xb  *xb /xbuffer v4 out xd xb /' > open_body.spice"
+shell sh -c "test -s open_body.spice && cat open_body.spice $ROOT/bench/loop_breaks.inc > open.sp && echo .end >> open.sp"
 shell sh -c "test -s open.sp && grep -v '^xcload ' open.sp > open_noload.sp"
 
 * integrator loop at code 15, the fastest integrators
@@ -57,10 +57,12 @@ let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac buffer_ugf when loop_db=0 fall=1 > /dev/null
 meas ac buffer_phase find loop_phase at=buffer_ugf > /dev/null
+meas ac buffer_loop_db find loop_db at=10 > /dev/null
 let buffer_pm_deg = 180 + buffer_phase
 let buffer_ugf_khz = buffer_ugf / 1e3
 echo "buffer_pm_deg = $&buffer_pm_deg"
 echo "buffer_ugf_khz = $&buffer_ugf_khz"
+echo "buffer_loop_db = $&buffer_loop_db"
 
 * buffer loop with the sampling capacitor disconnected
 source open_noload.sp

@@ -311,3 +311,55 @@ here with the runs that cover them now that the model is built.
        common-mode ends at every corner before the curve is published, and
        the comparison is printed beside it.
      - ``make model-records``, its comparison in section 8 of the datasheet.
+
+6. Drawn leaves and the macro
+=============================
+
+Drawing the bias, the trim DAC and the buffer moved every bench of the filter
+onto their extractions. The review of the drawn core's landing found that the
+buffer's loop break would be lost there, as the core's had been. The buffer
+therefore gained two ports, and that change was reviewed before it was built
+by one reviewer who got only the specification and the changed plan, and who
+worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ``stability`` bench broke the buffer's loop by rewriting the
+       follower's device line ``xm1 x in out out``. On the buffer's flat
+       extraction that line does not exist, so no open deck is written and
+       ``buffer_phase_margin`` fails at every corner.
+     - major
+     - The buffer has two ports, ``fd`` (the follower's drain) and ``x``
+       (node X), joined in the top level. The bench breaks the loop at the
+       buffer's instance line.
+     - ``buffer_phase_margin`` at every corner in ``signoff run
+       signoff/boslf.toml``, on the extracted buffer.
+   * - The phase-margin bench has no check that it measured the loop. A
+       rewrite that finds nothing, swapped ports, the injection on the wrong
+       side or the 1 F on the wrong node each leave a loop gain at or below
+       0 dB, which a margin read at the first point under 0 dB can pass.
+     - major
+     - The rewrite must match exactly one line, or no open deck is written
+       and the run fails. The bench prints the loop gain at 10 Hz, and a row
+       of the project's own holds it at 20 dB or more. It reads about 42 dB
+       (41.6 dB to 42.9 dB over the corners), while each planted slip of the
+       break read 0 dB.
+     - ``buffer_loop_gain`` row at every corner in ``signoff run
+       signoff/boslf.toml``.
+   * - The two ports are joined by hand in the top level and in every bench
+       that uses the buffer alone. A split join in the ``ota`` bench or the
+       model's block deck leaves the follower without a drain path and
+       about 0.7 pF of gate capacitance on the node it loads, and nothing in
+       those decks looks at the buffer's output.
+     - minor
+     - A test reads every netlist and deck for instance lines of
+       ``boslf_buffer`` and fails on a split join or the old port count. A
+       five-port wrapper around the drawn cell, as the reviewer proposed,
+       would need the same rewrite one level down, so it was not taken.
+     - ``tests/test_decks.py`` in ``make test``.

@@ -54,7 +54,7 @@ DEVICES = {
     "res":    "sky130_fd_pr__res_high_po_0p69 l 211 nx 12",
     "half":   "sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf 12 botc 0",
     "pair":   "sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf 22 botc 0",
-    "tail":   "sky130_fd_pr__pfet_01v8 w 8 l 4 nf 4 topc 0",
+    "tail":   "sky130_fd_pr__pfet_01v8 w 16 l 8 nf 4 topc 0",
     "mirror": "sky130_fd_pr__nfet_01v8 w 4 l 4 nf 1 botc 0",
 }
 

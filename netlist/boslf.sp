@@ -9,11 +9,6 @@ xdac     idac vbp t0 t1 t2 t3 vdd vss      boslf_trim_dac
 
 * integrators and output
 xcore    in v4 v4 vbp vdd vss              boslf_core
-xbuffer  v4 out ibuf vdd vss               boslf_buffer
-
-* estimated wire loads
-cwvbp    vbp   vss  60f                    $ estimated wire load, tail line to four OTAs
-cwidac   idac  vss  20f                    $ estimated wire load
-cwibuf   ibuf  vss  20f                    $ estimated wire load
+xbuffer  v4 out xb xb ibuf vdd vss         boslf_buffer
 
 .ends boslf

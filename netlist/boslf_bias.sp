@@ -27,7 +27,7 @@ xr3      r3    r4    vss   sky130_fd_pr__res_high_po w=0.69 l=211  $ same segmen
 xr4      r4    r5    vss   sky130_fd_pr__res_high_po w=0.69 l=211  $ same segment
 xr5      r5    r6    vss   sky130_fd_pr__res_high_po w=0.69 l=211  $ same segment
 xr6      r6    r7    vss   sky130_fd_pr__res_high_po w=0.69 l=211  $ same segment
-xr7      r7    sk    vss   sky130_fd_pr__res_high_po w=0.69 l=220  $ trim piece: Gm 0.911 uS at code 8
+xr7      r7    sk    vss   sky130_fd_pr__res_high_po w=0.69 l=220  $ trim piece: centres the window on the crossed corners
 
 * NMOS mirror
 * Each NMOS and PMOS cell is a long unit under a wide cascode on the same gate,
@@ -177,13 +177,5 @@ xrn3     z3    idac vss   vss   sky130_fd_pr__nfet_01v8 w=5     l=20   ad=1.45  
 xrc3     fc    idac z3    vss   sky130_fd_pr__nfet_01v8 w=20    l=0.5  ad=5.8     as=5.8     pd=40.58   ps=40.58   $ W 20 L 0.5: the DAC cascode
 xbp      bb    gq   vdd   vdd   sky130_fd_pr__pfet_01v8 w=100   l=2    ad=29      as=29      pd=200.58  ps=200.58  $ W/L 50: boost near 250 nA
 xbsw     bb    fc   idac  vss   sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ W/L 2: boost switch, small load on fc
-
-* wire loads
-cwgp     gp    vss   40f   $ estimated wire load
-cwgn     gn    vss   40f   $ estimated wire load
-cwgq     gq    vss   50f   $ estimated wire load
-cwsk     sk    vss   20f   $ estimated wire load
-cwok     ok    vss   5f    $ estimated wire load
-cwfc     fc    vss   5f    $ estimated wire load
 
 .ends boslf_bias

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * boslf_buffer.sp  folded flipped-voltage follower output buffer
 * ----------------------------------------------------------------------------
-.subckt boslf_buffer in out ibias vdd vss
+.subckt boslf_buffer in out fd x ibias vdd vss
 
 * ---------------------------------------------------------------------------
 * Bias mirrors
@@ -45,8 +45,10 @@ xmps12 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * Follower and shunt
 * ---------------------------------------------------------------------------
 
-* Follower in its own n-well, tied to its source to avoid body effect
-xm1    x in out out sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ W/L 20, 80 um2: weak inversion, low offset
+* Follower in its own n-well, tied to its source to avoid body effect. Its
+* drain leaves the cell as fd, apart from X, so that a bench can break the
+* loop at the instance. The level above joins fd to x.
+xm1    fd in out out sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ W/L 20, 80 um2: weak inversion, low offset
 xm2    out x vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ W/L 10: weak inversion, low V_GS keeps M1 saturated
 
 * ---------------------------------------------------------------------------
@@ -61,10 +63,4 @@ xcb    x pbias sky130_fd_pr__cap_mim_m3_1 w=34 l=34          $ 2.3 pF: coupled p
 xcx    xz vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22           $ 1.0 pF: grounded part
 xrz    x xz vss sky130_fd_pr__res_high_po w=0.35 l=700       $ 2000 squares, about 0.7 MOhm: zero near the unity-gain frequency
 
-* Estimated wire loads
-cwx    x     vss 10f  $ estimated wire load
-cwz    xz    vss 5f   $ estimated wire load
-cwout  out   vss 15f  $ estimated wire load
-cwpb   pbias vss 10f  $ estimated wire load
-cwib   ibias vss 10f  $ estimated wire load
 .ends boslf_buffer

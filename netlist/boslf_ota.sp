@@ -4,13 +4,15 @@
 .subckt boslf_ota inp inn out vbp vdd vss
 
 * tail
-* W/L 2, 128 um2: two strings of two W 8 L 4, a 1:1 copy of the trim DAC output
-* diode. A single W 16 L 8 has about seven times the output conductance in the
-* kit's model, so its current followed the supply.
-xmtaila tla    vbp    vdd    vdd    sky130_fd_pr__pfet_01v8    w=8  l=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmtailb tail   vbp    tla    vdd    sky130_fd_pr__pfet_01v8    w=8  l=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmtailc tlc    vbp    vdd    vdd    sky130_fd_pr__pfet_01v8    w=8  l=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmtaild tail   vbp    tlc    vdd    sky130_fd_pr__pfet_01v8    w=8  l=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* W/L 2, 512 um2: two strings of two W 16 L 8, a 1:1 copy of the trim DAC
+* output diode. A single device of the same W/L has about seven times the
+* output conductance in the kit's model, so its current followed the supply.
+* The area holds the tail's share of the common Gm error small enough that a
+* die at an end code still trims into the window.
+xmtaila tla    vbp    vdd    vdd    sky130_fd_pr__pfet_01v8    w=16 l=8  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmtailb tail   vbp    tla    vdd    sky130_fd_pr__pfet_01v8    w=16 l=8  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmtailc tlc    vbp    vdd    vdd    sky130_fd_pr__pfet_01v8    w=16 l=8  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmtaild tail   vbp    tlc    vdd    sky130_fd_pr__pfet_01v8    w=16 l=8  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * input pair, each device in its own n-well tied to its source
 * W/L 200 as twenty fingers of W 5 L 0.5, as drawn: weak inversion, gm/I near

@@ -16,7 +16,7 @@ vt2      t2    0     {code_v2}
 vt3      t3    0     {code_v3}
 xbias    idac  ibuf  vdd   0     boslf_bias
 xdac     idac  vbp   t0 t1 t2 t3 vdd 0     boslf_trim_dac
-cwvbp    vbp   0     60f                    $ estimated wire load, tail line
+cwvbp    vbp   0     11f                    $ tail line, from the macro's extraction
 
 * OTA, inputs about 0.33 V, output held at 0.33 V
 vinp     inp   0     dc 0.33
@@ -30,7 +30,7 @@ xtie     tie tie tie vbp vdd 0 boslf_ota
 
 * buffer with its 2 pF load
 vbuf     bufin 0     dc 0.33
-xbuffer  bufin bufout ibuf vdd 0  boslf_buffer
+xbuffer  bufin bufout bufx bufx ibuf vdd 0  boslf_buffer
 xcload   bufout 0    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2 pF sampling load
 
 * drawn core, every integrating node held at 0.33 V
