@@ -13,4 +13,4 @@ cwvbp    xdut.vbp   0    11f
 cwidac   xdut.idac  0    17f
 cwibuf   xdut.ibuf  0    29f
 cwv4     xdut.v4    0    4f
-cwout    xdut.out   0    7f
+cwout    out        0    7f

@@ -6,7 +6,9 @@ The plan was reviewed by reading, against the specification, before any
 design work, in two rounds. No simulation was part of either round. The steps
 that closed the corners and drew the core were reviewed in a third round, and
 the change of the trim DAC's law in a fourth. The cases of the third round that
-concern the model are in section 5 with the benches that now cover them. Each
+concern the model are in section 5 with the benches that now cover them, and
+the loop-break ports of the drawn buffer were reviewed in a fifth round
+(section 6). Each
 table gives every failing
 case found, its severity, the fix taken into the design, and the bench or run
 that covers it. Where the cover is still to be built, the case also stands in

@@ -352,3 +352,64 @@ stand.
    The first output point of a transient started at its start time lay
    56 ns after it, so the first ADC sample had no waveform under it and the
    record stopped. The saved waveform now starts 20 us before the record.
+
+13. Drawn leaves and the macro
+==============================
+
+13.1 Follower fingers outside the kit's size bin
+   The follower was first drawn as eight fingers of W 5. In the kit's model
+   W 5 falls in another size bin than the schematic's W 40, and the output
+   sat 12.6 mV lower on the extraction. It is drawn as four fingers of W 10,
+   which leaves 4 mV against the schematic (``buffer`` bench at tt).
+
+13.2 Start-up current read on a single-device copy
+   With the bias drawn, the ``bias`` bench can no longer probe its devices.
+   A copy of xsu as one device read 1.89 nA against 3.73 nA, because xsu
+   sits in triode with about 10 mV across it and its current depends on the
+   five drawn fingers. The bench now reads copies of the pull-downs and the
+   kick, which carry xsu's current at DC.
+
+13.3 Via1 arrays at the supply ring
+   The rails were first stacked up to the ring through two-by-two via arrays
+   at the primitives' pitch of twice the cut, 0.15 um apart against the
+   0.17 um of via.2, and KLayout found 28 errors. One stack a rail is
+   enough for the microamps it carries.
+
+13.4 Trim piece shortened under the bias wiring
+   Shortening R_b's trim piece from L 220 to L 215, to centre the window on
+   the crossed corners, moved the piece's pads under the bias's fixed buses,
+   and LVS found gn shorted to gq. The piece was kept at L 220, which puts
+   the window 0.2% under the centre that L 215 would give.
+
+14. Trimmed cutoff at the crossed extremes
+==========================================
+
+At ss with low R and C, 1.62 V and 0 C the trim sits at code 0 and cannot
+take out a die's own Gm error. With the window centred, the crossed extremes
+leave about 0.2 kHz from their nominal cutoff to each edge of the window, so
+three sigma of the cutoff must stay under about 0.07 kHz at code 0, where the
+degeneration is weakest (x = 0.62). Before this step the sigma there was
+0.124 kHz and 2 of 30 samples trimmed above 10.5 kHz (``make f3db-mismatch``).
+Each attempt below ran 30 fixed-seed samples of the ``ac`` bench with
+``bench/mismatch.toml`` and is recorded as run.
+
+14.1 Bias pair and bias mirrors at four times their area
+   Pair W 520 L 2, NMOS cells W 20 L 20 and PMOS cells W 16 L 16, with the
+   same W/L, on the extracted core: sigma 0.114 kHz at slow_low_rc against
+   0.124 kHz. The longer pair also moved the nominal cutoff 1.6% up, and 14
+   of 30 samples trimmed above 10.5 kHz. The bias current is not the main
+   term, and the change was not kept.
+
+14.2 OTA tails and DAC diode at four times their area
+   Each tail and the DAC's output diode as two strings of two W 16 L 8
+   (512 um2) in place of W 8 L 4, with the core as a schematic: sigma
+   0.075 kHz at slow_low_rc against 0.090 kHz for the same schematic before
+   the change, and 0.036 kHz at fast_high_rc. The nominal cutoff moved 1.3%
+   down at both extremes.
+
+14.3 Tails and diode drawn, window recentred
+   The change of 14.2 drawn in the core, with R_b's trim piece at L 215, on
+   the extracted core: 9.979 kHz to 10.319 kHz at slow_low_rc and 9.579 kHz
+   to 9.726 kHz at fast_high_rc, 30 of 30 inside the window at both. This is
+   the change taken into the design, with the trim piece kept at L 220 (entry
+   13.4). The run on the drawn leaves is recorded in ``doc/crossings.rst``.

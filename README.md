@@ -2,7 +2,7 @@
 
 boslf is a fourth-order Butterworth low-pass filter with a 10.0 kHz cutoff, built as a leap-frog OTA-C ladder in SKY130. It is the always-on anti-aliasing stage in front of the voice-activity ADC of a low-power microcontroller, which samples a 2 pF capacitor at 80 kS/s. It draws about 1.4 uA from 1.62 V to 1.98 V over 0 C to 70 C.
 
-Four source-degenerated transconductors integrate on grounded MIM capacitors, and the fourth is closed by its own damping input. A constant-gm beta multiplier sets every gm from the same poly resistor that degenerates the OTAs, so the degeneration factor holds over process and temperature and the cutoff follows 1/(RC). A 4-bit three-way current-steering trim DAC, whose ratio (A + 1.2 c)/(B + 15 - c) gives equal steps of 3.3% after the OTA's degeneration, takes out the R x C spread. The four integrators and their capacitors are drawn as one core, and every figure is simulated on its extraction. A folded flipped-voltage follower drives the sampling capacitor.
+Four source-degenerated transconductors integrate on grounded MIM capacitors, and the fourth is closed by its own damping input. A constant-gm beta multiplier sets every gm from the same poly resistor that degenerates the OTAs, so the degeneration factor holds over process and temperature and the cutoff follows 1/(RC). A 4-bit three-way current-steering trim DAC, whose ratio (A + 1.2 c)/(B + 15 - c) gives equal steps of 3.3% after the OTA's degeneration, takes out the R x C spread. A folded flipped-voltage follower drives the sampling capacitor. Every analog block is drawn, the four leaves are assembled into one macro with a supply ring, its pins and a LEF abstract, and every figure below is simulated on the leaves' extractions.
 
 ## 1. Block diagram
 
@@ -18,12 +18,12 @@ The blocks are listed below, one subcircuit a file in `netlist/`.
 
 | Cell | Function | Current at tt |
 |---|---|---|
-| `boslf_ota` | PMOS pair of twenty W 5 L 0.5 fingers a device, each device in its own n-well tied to its source, two 500 kOhm legs to the tail, NMOS mirror W/L 4/4 over 500 kOhm, tail of two strings of two W 8 L 4 | 140 nA |
-| `boslf_core` | four `boslf_ota` and four MIM arrays of 20 um x 20 um units, common-centroid with a dummy ring (21.6, 22.2, 15.2 and 5.2 pF), drawn by `layout/boslf_core.py` | 560 nA |
+| `boslf_ota` | PMOS pair of twenty W 5 L 0.5 fingers a device, each device in its own n-well tied to its source, two 500 kOhm legs to the tail, NMOS mirror W/L 4/4 over 500 kOhm, tail of two strings of two W 16 L 8 | 140 nA |
+| `boslf_core` | four `boslf_ota` and four MIM arrays of 20 um x 20 um units, common-centroid with a dummy ring (21.6, 22.2, 15.2 and 5.2 pF), damping input `inn4` brought out | 560 nA |
 | `boslf_bias` | PMOS beta multiplier in weak inversion, pair W/L 260/1 at 100 nA, K = 8, R_b 0.8 MOhm of res_high_po, start-up and DAC-line boost | 400 nA |
-| `boslf_trim_dac` | 86.5 self-cascoded NMOS cells of 400 um2 (A = 57.5, B = 14) and 15 extra fifth-cells that go to the output or to VDD, code inverters, PMOS output diode of two strings of two W 8 L 4 | 140 nA |
-| `boslf_buffer` | folded flipped-voltage follower, 200 nA follower sink, 300 nA output source, 3.3 pF compensation | 340 nA |
-| `boslf` | top level | |
+| `boslf_trim_dac` | 86.5 self-cascoded NMOS cells of 400 um2 (A = 57.5, B = 14) and 15 extra fifth-cells that go to the output or to VDD, code inverters, PMOS output diode of two strings of two W 16 L 8 | 140 nA |
+| `boslf_buffer` | folded flipped-voltage follower, 200 nA follower sink, 300 nA output source, 3.3 pF compensation, the follower's drain `fd` and node `x` brought out as two ports | 340 nA |
+| `boslf` | top level, the four leaves with `inn4` joined to v4 and `fd` to `x` | |
 
 ## 2. Ports
 
