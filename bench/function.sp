@@ -11,6 +11,10 @@ xadc     out   cs    vdd   0     adc_sampler
 .save v(out) v(src) v(cs) v(xadc.phis)
 .include $ROOT/bench/trim_search.inc
 
+* The extracted leaves make this the longest run of the filter, so it uses
+* KLU, which solves their larger matrices faster than the default solver.
+.options klu
+
 .control
 
 * power-up from zero with a 10 us ramp, samples from 1.2 ms on

@@ -118,7 +118,8 @@ The IP ships the views below. The datasheet, `doc/datasheet.rst`, gives the figu
 | View | Files |
 |---|---|
 | Schematics | `netlist/*.sp`, hand-written ngspice subcircuits on the SKY130 devices |
-| Layout of the core | `layout/boslf_core.py`, whose GDS is built by `make layout` into `build/layout/` |
+| Layout | `layout/boslf_core.py`, `layout/boslf_trim_dac.py`, `layout/boslf_bias.py`, `layout/boslf_buffer.py` and the macro `layout/boslf.py`, which `make layout` runs into `build/layout/` |
+| Macro GDS and LEF | `build/layout/boslf.gds`, and `build/layout/boslf.lef` written by Magic, both built by `make layout` |
 | Behavioural model | `model/boslf.va`, compiled by OpenVAF with `make model` and fitted at each corner by the `model` bench |
 | Trim register | `rtl/boslf_trim_reg.sv`, with its OpenROAD flow set-up in `flow/` |
 | Testbenches | `bench/` |
@@ -126,7 +127,7 @@ The IP ships the views below. The datasheet, `doc/datasheet.rst`, gives the figu
 
 ## 5. Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first builds the core's layout and the model and runs every bench at the typical corner in one `signoff sim` call over the machine's cores, printing one table. The second runs the Python tests, the sign-off of the drawn core and the whole sign-off of the filter.
+Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 4.2 ms transient of the whole filter sampled by the ADC from power-up, is its longest run and sets how long it takes, about 20 minutes on 8 cores with the leaves extracted. The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end.
 
 ```
 make sim
@@ -152,10 +153,10 @@ The folders are laid out as below.
 | `bench/` | ngspice decks, one a measurement, the shared fixture, bias chain, ADC sampler, loop breaks and trim search, the model's fitting decks, the register's testbenches, and the corner sets of the long runs |
 | `boslf/` | synthesis module (leap-frog time constants, N_H and N_G recursions, budgets), the waveform measurements, the model fit and records, the logic and flow runners and the datasheet plots |
 | `tests/` | pytest tests, written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `layout/` | klayout.db script of the drawn core and the generator of its picture |
-| `signoff/` | sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
+| `layout/` | one klayout.db script for each drawn leaf and one for the macro, the drawing primitives they share, and the generator of the layout pictures |
+| `signoff/` | sign-off configurations of the filter, of each drawn leaf, of the macro and of the differential mode, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes, the crossed corners and mismatch runs, and the curves and layout picture |
 
-Four faults are planted as patches in `tests/faults/`, each applied by `signoff run` to a copy: the trim pins reversed at the top level (fails `trim_step`), the OTA's degeneration legs one unit short (fails `model_f3db`), a capacitor unit drawn on the wrong node (fails LVS of the core) and a lock that survives reset (fails `logic_bench`).
+Five faults are planted as patches in `tests/faults/`, each applied by `signoff run` to a copy: the trim pins reversed at the top level (fails `trim_step`), the OTA's degeneration legs one unit short (fails `model_f3db`), a capacitor unit drawn on the wrong node (fails LVS of the core), two trim pins given one track in the macro (fails LVS of the macro) and a lock that survives reset (fails `logic_bench`).
 
 The synthesis follows "Synthesis of Leap-Frog Multiple-Loop Feedback OTA-C Filters" (Sun), sections II.A and II.B.
