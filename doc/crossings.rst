@@ -6,9 +6,12 @@ The sign-off corners pair slow transistors with high R and C, low supply and
 0 C, and fast transistors with low R and C, high supply and 70 C. The runs
 below cross those pairings, sweep every process and R/C combination, and draw
 fixed-seed mismatch samples where the trim has no room left. None of them is
-part of CI. Every figure comes from ``signoff sim`` with the core simulated on
-its extraction from the drawn layout and the bias, trim DAC and buffer as
-schematics, except where a block bench (``ota``, ``dac``, ``bias``) names its
+part of CI. Sections 1 to 5 were run on the design before the bias, trim DAC
+and buffer were drawn and before the OTA tails and the DAC diode were
+enlarged, and have not been rerun since (listed in ``signoff/pending``).
+Section 6 holds the runs made on the drawn leaves. In sections 1 to 5 every
+figure comes from ``signoff sim`` with the core simulated on its extraction
+from the drawn layout and the bias, trim DAC and buffer as schematics, except where a block bench (``ota``, ``dac``, ``bias``) names its
 own schematic. The code is chosen at 27 C and 1.8 V for the corner's process
 and held at the corner.
 
@@ -318,3 +321,38 @@ results, model figures against the transistors' at 60 mV, are in section 8 of
 ``doc/datasheet.rst``. The model reads 0 dB to 3.6 dB under the transistors
 at every corner and common mode, so the curve is a close estimate rather than
 a bound, and no point of the curve up to 120 mV comes near the -40 dB limit.
+
+6. Trimmed cutoff on the drawn leaves
+=====================================
+
+With the tails and the DAC diode at 512 um2 (``doc/failures.rst`` 14), the
+crossed extremes of ``make f3db-mismatch`` were run again with the core, the
+bias and the buffer simulated on their extractions and the trim DAC as its
+schematic, as ``signoff/boslf.toml`` simulates them. Each corner ran the
+target's own command, ``signoff sim bench/mismatch.toml ac --samples 30``,
+with two cores. The tt corner of the target was not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Nominal (kHz)
+     - 30 samples (kHz)
+     - Sigma (kHz)
+     - Inside 9.5 kHz to 10.5 kHz
+   * - slow_low_rc
+     - 0
+     - 10.162
+     - 9.987 to 10.337
+     - 0.079
+     - 30 of 30
+   * - fast_high_rc
+     - 15
+     - 9.664
+     - 9.598 to 9.743
+     - 0.034
+     - 30 of 30
+
+Both crossed extremes now hold every sample, against 28 of 30 at slow_low_rc
+before. The thinnest margin is 0.098 kHz at fast_high_rc, about three sigma.

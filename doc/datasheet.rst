@@ -144,11 +144,12 @@ code and then lock it.
 The table below gives every row of the specification at the three sign-off
 corners. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V,
 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The code is chosen at 27 C
-and 1.8 V for each process corner and held at the corner. Every figure comes
-from ``signoff sim signoff/boslf.toml BENCH --corner CORNER`` on the design
-of this release, with ``boslf_core`` simulated on its extraction from the
-drawn layout and the bias, trim DAC and buffer as schematics with junction
-areas and estimated wire loads. The margin is the distance to the limit at the
+and 1.8 V for each process corner and held at the corner. Every figure in this
+table comes from the ``signoff run signoff/boslf.toml`` of the ``.ci/run`` of
+this release, with ``boslf_core``, ``boslf_bias`` and ``boslf_buffer``
+simulated on their extractions from the drawn layout, ``boslf_trim_dac`` as
+its schematic with junction areas, and the top level's wiring from the
+macro's extraction. The margin is the distance to the limit at the
 worst corner as a share of the limit (of the window for two-sided limits).
 
 .. list-table::

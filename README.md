@@ -52,64 +52,75 @@ The trim code comes from the register `boslf_trim_reg` (`rtl/boslf_trim_reg.sv`)
 
 ## 3. Results
 
-Every figure below comes from the filter with its core (`boslf_core`) simulated on its extraction from the drawn layout, and the bias, trim DAC and buffer as schematics with junction areas and estimated wire loads. The figures were made by `signoff sim signoff/boslf.toml BENCH --corner CORNER` for each bench and sign-off corner, on the design of the commit they are published with, and `signoff run` in CI judges the same benches. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 4% in hand, which is all that the span needed by the crossed corners leaves.
+Every figure below comes from the filter with its core (`boslf_core`), bias (`boslf_bias`) and buffer (`boslf_buffer`) simulated on their extractions from the drawn layout, the trim DAC (`boslf_trim_dac`) as its schematic with junction areas, and the top level's wiring set from the macro's flat extraction. The DAC is drawn and signed off on its own extraction and inside the macro's, but its extraction converges too slowly from power-up for the filter's transient benches, which stands in `signoff/pending`. The figures were taken from the `signoff run signoff/boslf.toml` of the `.ci/run` made on a clean clone of the commit they are published with. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 4% in hand, which is all that the span needed by the crossed corners leaves.
 
 | Row | Limit | tt | slow | fast | Unit | Bench | Margin |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim | 9.5 to 10.5 | 9.992 | 9.903 | 9.992 | kHz | `ac` | 40% |
-| Passband deviation from the Butterworth prototype to 5 kHz | at most 0.5 | 0.023 | 0.030 | 0.020 | dB | `ac` | 94% |
-| Passband deviation, worst of 10 mismatch samples at tt | at most 0.5 | 0.048 | | | dB | `ac` | 90% |
-| Attenuation at 40 kHz | at least 42 | 50.1 | 49.8 | 50.8 | dB | `ac` | 19% |
-| Output noise, 10 Hz to 20 kHz, from .noise | at most 150 (stretch 100) | 84.1 | 80.3 | 89.1 | uV rms | `noise` | 41% |
-| THD, 1 kHz, 60 mV peak | at most -40 (stretch -46) | -65.2 | -65.0 | -63.7 | dB | `thd` | 59% |
-| THD at 0.28 V and 0.38 V common mode | at most -40 | -61.2, -67.8 | -59.9, -68.4 | -60.1, -66.1 | dB | `thd` | 50% |
-| Output offset before trim, 30 samples at tt | 3 sigma within +/-40 | -7.8 to +6.6, sigma 2.79 | | | mV | `offset` | 79% |
-| Supply current after trim, from a transient | at most 4 | 1.44 | 1.63 | 1.47 | uA | `supply` | 59% |
-| Largest step between adjacent codes | at most 3.5 | 3.37 | 3.37 | 3.34 | % | `trim` | 4% |
-| Cutoff at the reset code, 27 C and 1.8 V | printed | 9.992 | 7.950 | 13.026 | kHz | `trim` | |
+| -3 dB frequency after trim | 9.5 to 10.5 | 9.954 | 9.820 | 10.042 | kHz | `ac` | 64% |
+| Passband deviation from the Butterworth prototype to 5 kHz | at most 0.5 | 0.022 | 0.029 | 0.018 | dB | `ac` | 94% |
+| Passband deviation, worst of 10 mismatch samples at tt | at most 0.5 | 0.035 | | | dB | `ac` | 93% |
+| Attenuation at 40 kHz | at least 42 | 50.3 | 50.2 | 50.7 | dB | `ac` | 19% |
+| Output noise, 10 Hz to 20 kHz, from .noise | at most 150 (stretch 100) | 84.0 | 80.2 | 88.9 | uV rms | `noise` | 41% |
+| THD, 1 kHz, 60 mV peak | at most -40 (stretch -46) | -65.7 | -65.3 | -64.3 | dB | `thd` | 61% |
+| THD at 0.28 V and 0.38 V common mode | at most -40 | -61.5, -68.5 | -60.2, -68.7 | -60.4, -66.9 | dB | `thd` | 50% |
+| Output offset before trim, 30 samples at tt | 3 sigma within +/-40 | 3 sigma 5.88 | | | mV | `offset` | 85% |
+| Supply current after trim, from a transient | at most 4 | 1.43 | 1.61 | 1.47 | uA | `supply` | 60% |
+| Largest step between adjacent codes | at most 3.5 | 3.37 | 3.38 | 3.34 | % | `trim` | 3% |
+| Cutoff at the reset code, 27 C and 1.8 V | printed | 9.954 | 7.916 | 12.981 | kHz | `trim` |  |
 | Code chosen at 27 C and 1.8 V | printed | 8 | 15 | 0 | | `trim` | |
-| 1 kHz gain of the held ADC samples, from power-up | -1.0 to 0.5 | -0.179 | -0.138 | -0.206 | dB | `function` | 43% |
-| Settling after a 1 us ramp, within 2 mV of the DC output | at most 1000 | 358 | 500 | 251 | us | `startup` | 50% |
-| Settling after a 1 ms ramp, from the end of the ramp | at most 1000 | 131 | 333 | 0 | us | `startup` | 67% |
-| Buffer phase margin with 2 pF | at least 45 | 50.7 | 52.0 | 49.8 | deg | `stability` | 11% |
-| Damped integrator phase margin, code 15 | at least 60 | 89.3 | 89.4 | 89.1 | deg | `stability` | 49% |
-| Smallest buffer gain, v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9986 | 0.9986 | 0.9985 | | `buffer` | 97% |
-| Smallest DC gain, input from 0.21 V to 0.47 V after trim | at least 0.95 | 0.966 | 0.964 | 0.964 | | `range` | 28% |
-| Supply rejection at 1 kHz, 10 kHz and 80 kHz, after trim | printed | 51.1, 30.2, 22.6 | 50.0, 28.1, 20.3 | 52.2, 32.7, 25.1 | dB | `psrr` | |
-| Model -3 dB frequency against the transistors, fitted at the corner | -3 to 3 | -1.44 | -1.14 | -1.72 | % | `model` | 21% |
+| 1 kHz gain of the held ADC samples, from power-up | -1.0 to 0.5 | -0.178 | -0.137 | -0.203 | dB | `function` | 43% |
+| Settling after a 1 us ramp, within 2 mV of the DC output | at most 1000 | 411 | 561 | 292 | us | `startup` | 44% |
+| Settling after a 1 ms ramp, from the end of the ramp | at most 1000 | 185 | 400 | 0 | us | `startup` | 60% |
+| Buffer phase margin with 2 pF | at least 45 | 51.7 | 52.9 | 50.8 | deg | `stability` | 13% |
+| Buffer loop gain at 10 Hz, loop broken at its ports | at least 20 | 42.4 | 41.6 | 42.9 | dB | `stability` | 108% |
+| Damped integrator phase margin, code 15 | at least 60 | 89.2 | 89.4 | 89.1 | deg | `stability` | 48% |
+| Smallest buffer gain, v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9985 | 0.9986 | 0.9985 |  | `buffer` | 97% |
+| Smallest DC gain, input from 0.21 V to 0.47 V after trim | at least 0.95 | 0.966 | 0.965 | 0.964 |  | `range` | 28% |
+| Supply rejection at 1 kHz, 10 kHz and 80 kHz, after trim | printed, not rerun on the drawn leaves | 51.1, 30.2, 22.6 | 50.0, 28.1, 20.3 | 52.2, 32.7, 25.1 | dB | `psrr` | |
+| Model -3 dB frequency against the transistors, fitted at the corner | -3 to 3 | -1.44 | -1.17 | -1.72 | % | `model` | 43% |
 | Failed checks of the trim register's self-checking testbench | 0 | 0 | | | | `logic` | |
 | Unknown outputs after reset in Icarus | 0 | 0 | | | | `logic` | |
 | Routing DRC and antenna violations of the trim register | 0 | 0 | | | | `flow` | |
 | Worst setup slack, slow and fast Liberty, 5% derate, 50 MHz | at least 0 | 13.195 | | | ns | `flow` | |
 | Worst hold slack, slow and fast Liberty, 5% derate, 50 MHz | at least 0 | 0.451 | | | ns | `flow` | |
-| Area of the drawn core | printed | 115,897 | | | um2 | layout | |
+| Area of the drawn core | printed | 119,439 | | | um2 | layout | |
 
-The untrimmed cutoff spans 7.95 kHz to 13.03 kHz over the sign-off corners and 7.72 kHz to 13.42 kHz over every process and R/C combination, and the trim brings every sign-off corner within 1% of 10.0 kHz. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended. Every stretch row is met. The two figures below that miss what was aimed for stand in `signoff/pending`.
+The untrimmed cutoff spans 7.92 kHz to 12.98 kHz over the sign-off corners, and the trim brings every sign-off corner within 1.8% of 10.0 kHz. The supply rejection was not rerun, since no row uses its bench, and its figures are from the design before the leaves were drawn. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended. Every stretch row is met. The figures below that miss what was aimed for, and the runs not made on this design, stand in `signoff/pending`.
 
 The model, logic and flow rows have no process corner of their own in the table's sense. The `model` bench fits the Verilog-A model (`model/boslf.va`) at each sign-off corner from the OTA and buffer schematics at the chosen code and from each node of the extracted core, and compares its cutoff with the transistor filter's, so its figures sit under the corner they were fitted at. They come from the model against the extracted core. The model reads 1.1% to 1.7% low because it has no excess phase, while each OTA lags by 0.37 to 0.58 degrees at 10 kHz. The `logic` bench runs the register's testbench (4,000 fixed-seed random cycles and the sequence trim, lock, reset, reload against a reference model) and its reset test in Icarus. The `flow` bench runs the stock OpenROAD flow on sky130hd and times the routed register at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with setup slack 13.195 and 14.946 ns and hold slack 1.804 and 0.451 ns there. These three rows are judged at tt only, as the specification's lock sets.
 
-The drawn core is signed off on its own by `signoff run signoff/boslf_core.toml`, with zero DRC errors in KLayout and Magic, an LVS match and one row of its own: the deviation of v4 from a Butterworth at the core's own -3 dB frequency reads 0.026, 0.030 and 0.024 dB at tt, slow and fast on the extraction (limit 0.5 dB, `core_passband` bench at code 8), where the core's cutoff is 9.99, 7.88 and 12.98 kHz. Its wiring adds 2.45 pF in all, 0.28 pF to 0.69 pF on each integrating node, and the capacitors are sized with it. The layout is shown in `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
+Each drawn leaf and the macro are signed off on their own extractions, with zero DRC errors in KLayout and Magic, an LVS match and one row each at tt, slow and fast. The figures below come from the `signoff run` of each configuration in the same `.ci/run`, on the flat extraction of the cell named.
 
-Runs too long for CI are make targets, run once for this design and recorded in `doc/crossings.rst`:
+| Configuration | Row | Limit | tt | slow | fast | Unit | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| `signoff/boslf_core.toml` | v4 against a Butterworth at the core's own cutoff | at most 0.5 | 0.026 | 0.029 | 0.024 | dB | 119,439 |
+| `signoff/boslf_trim_dac.toml` | largest step of the four tails' current between codes | at most 9.1 | 8.88 | 8.91 | 8.86 | % | 81,608 |
+| `signoff/boslf_bias.toml` | settling of idac and ibuf after a 1 us supply ramp | at most 800 | 158 | 221 | 112 | us | 21,211 |
+| `signoff/boslf_buffer.toml` | smallest gain over v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9985 | 0.9986 | 0.9985 | | 5,768 |
+| `signoff/boslf_macro.toml` | -3 dB frequency after trim, whole macro extracted | 9.5 to 10.5 | 9.957 | 9.820 | 10.050 | kHz | 291,894 |
 
-- `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies. Every row holds at every one of them, and the two far crossings trim to 10.401 kHz and 9.607 kHz.
-- `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. The cutoff moves -0.11% to -0.97% over temperature with the code held, against the 0.5% aimed for, and this stands in `signoff/pending`.
-- `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.265% and 3.402%, all under 3.5%.
-- `make model-records` fits the model at tt, slow and fast, runs the `thd` bench at 0.28 V, 0.33 V and 0.38 V common mode, and uses the model for THD against amplitude up to 120 mV and a sampled record of 8192 points at 80 kS/s. At 60 mV the model reads within 0 dB to 3.6 dB of the transistors, lower at every point. These are model figures, in section 8 of the datasheet.
-- `make f3db-mismatch` gives the trimmed cutoff over 30 samples. All 30 hold at tt and at ff with high R and C, and 28 of 30 at ss with low R and C and 0 C, where code 0 leaves no room (largest 10.697 kHz). The miss stands in `signoff/pending`.
+The macro (`layout/boslf.py`) places the trim DAC and the bias beside the core, the buffer above the capacitor array next to `out`, joins them with straight wires on fixed tracks and draws a ring of metal4 and metal5, vss outside and vdd inside. Magic writes its LEF, which signoff checks for size and pin metal. Its 291,894 um2 misses the 250,000 um2 aimed for, which stands in `signoff/pending`. The macro and the core are shown in `doc/boslf_layout.png` and `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
 
-Block figures that no row holds come from the same `signoff sim` runs, with the block benches on their own schematics. The `ota` bench gives Gm = 0.906 uS at code 8 and tt with x = gm R/2 = 0.839, and Gm from 0.699 uS (code 0) to 1.138 uS (code 15), a span of 1.628. Over 30 samples at tt its Gm varies by 0.97% (1 sigma), of which the bias current gives 0.98% of current, the DAC ratio 0.12%, one tail against the DAC diode 1.28% and the OTA's own Gm per tail current 0.98%. The `sample` bench gives a held sample within 1.6 mV of the DC output at tt (2.4 mV at slow). The `thd` bench gives -65.4 dB at v4 against -65.2 dB at out at tt, so the ladder sets the distortion.
+Runs too long for CI are make targets, recorded in `doc/crossings.rst`. On the drawn leaves only the crossed extremes of `make f3db-mismatch` were run again, and every other long run below comes from the design before the bias, DAC and buffer were drawn and the tails and DAC diode enlarged. That they were not rerun stands in `signoff/pending`.
 
-The output noise at tt splits by block as follows (root sum of squares, 10 Hz to 20 kHz, `noise` bench).
+- `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. On the drawn leaves all 30 hold at ss with low R and C and 0 C (9.987 kHz to 10.337 kHz, code 0) and at ff with high R and C and 70 C (9.598 kHz to 9.743 kHz, code 15). Before the tails and the DAC diode were enlarged, 2 of 30 trimmed above 10.5 kHz at ss with low R and C (the attempts are in `doc/failures.rst` section 14).
+- `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies. On the earlier design every row held at every one of them, and the two far crossings trimmed to 10.401 kHz and 9.607 kHz.
+- `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. On the earlier design the cutoff moved -0.11% to -0.97% over temperature with the code held, against the 0.5% aimed for, and this stands in `signoff/pending`.
+- `make trim-mismatch` gave the largest step of 30 fixed-seed samples at tt between 3.265% and 3.402% on the earlier design, all under 3.5%.
+- `make model-records` fits the model at tt, slow and fast, runs the `thd` bench at 0.28 V, 0.33 V and 0.38 V common mode, and uses the model for THD against amplitude up to 120 mV and a sampled record of 8192 points at 80 kS/s. On the earlier design the model read within 0 dB to 3.6 dB of the transistors at 60 mV, lower at every point. These are model figures, in section 8 of the datasheet.
+
+Block figures that no row holds come from `signoff sim` runs of the block benches on the design before the bias, DAC and buffer were drawn and the tails enlarged, and were not rerun on this one. The `ota` bench gave Gm = 0.906 uS at code 8 and tt with x = gm R/2 = 0.839, and Gm from 0.699 uS (code 0) to 1.138 uS (code 15), a span of 1.628. Over 30 samples at tt its Gm varies by 0.97% (1 sigma), of which the bias current gave 0.98% of current, the DAC ratio 0.12%, one tail against the DAC diode 1.28% and the OTA's own Gm per tail current 0.98%. The `sample` bench gave a held sample within 1.6 mV of the DC output at tt (2.4 mV at slow). The `thd` bench gave -65.4 dB at v4 against -65.2 dB at out at tt, so the ladder sets the distortion.
+
+The output noise at tt splits by block as follows (root sum of squares, 10 Hz to 20 kHz, `noise` bench of the same `.ci/run`, the core, bias and buffer extracted).
 
 | Block | Noise at tt (uV rms) |
 |---|---|
-| `boslf_core`, four OTAs | 68.0 |
-| `boslf_bias`, through the buffer's reference current | 36.5 |
+| `boslf_core`, four OTAs | 68.1 |
+| `boslf_bias`, through the buffer's reference current | 36.1 |
 | `boslf_buffer` | 33.3 |
 | 10 kOhm source | 1.3 |
 | `boslf_trim_dac` | 0.7 |
-| Total | 84.1 |
+| Total | 84.0 |
 
 ## 4. Views
 
@@ -127,7 +138,7 @@ The IP ships the views below. The datasheet, `doc/datasheet.rst`, gives the figu
 
 ## 5. Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 4.2 ms transient of the whole filter sampled by the ADC from power-up, is its longest run and sets how long it takes, about 20 minutes on 8 cores with the leaves extracted. The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end.
+Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 4.2 ms transient of the whole filter sampled by the ADC from power-up, is its longest run and sets how long it takes: in the `.ci/run` of this release it ran for about 35 minutes a corner on the extracted core, bias and buffer. The whole `.ci/run` took 51 minutes on 8 cores, over the 30 minutes aimed for, which stands in `signoff/pending`. The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end.
 
 ```
 make sim
