@@ -149,7 +149,10 @@ table comes from the ``signoff run signoff/boslf.toml`` of the ``.ci/run`` of
 this release, with ``boslf_core``, ``boslf_bias`` and ``boslf_buffer``
 simulated on their extractions from the drawn layout, ``boslf_trim_dac`` as
 its schematic with junction areas, and the top level's wiring from the
-macro's extraction. The margin is the distance to the limit at the
+macro's extraction. The text and the other tables of sections 5 to 11, and
+the curves, come from the runs on the design before the bias, DAC and buffer
+were drawn and the tails enlarged, and were not regenerated for this
+release (``make datasheet`` was not run). The margin is the distance to the limit at the
 worst corner as a share of the limit (of the window for two-sided limits).
 
 .. list-table::
@@ -165,55 +168,55 @@ worst corner as a share of the limit (of the window for two-sided limits).
      - Margin
    * - -3 dB frequency after trim
      - 9.5 to 10.5
-     - 9.992
-     - 9.903
-     - 9.992
+     - 9.954
+     - 9.820
+     - 10.042
      - kHz
      - ``ac``
-     - 40%
+     - 64%
    * - Passband deviation from the Butterworth to 5 kHz
      - at most 0.5
-     - 0.023
-     - 0.030
-     - 0.020
+     - 0.022
+     - 0.029
+     - 0.018
      - dB
      - ``ac``
      - 94%
    * - Attenuation at 40 kHz
      - at least 42
-     - 50.1
-     - 49.8
-     - 50.8
+     - 50.3
+     - 50.2
+     - 50.7
      - dB
      - ``ac``
      - 19%
    * - Output noise, 10 Hz to 20 kHz, from .noise
      - at most 150
-     - 84.1
-     - 80.3
-     - 89.1
+     - 84.0
+     - 80.2
+     - 88.9
      - uV rms
      - ``noise``
      - 41%
    * - THD, 1 kHz, 60 mV peak
      - at most -40
-     - -65.2
-     - -65.0
-     - -63.7
+     - -65.7
+     - -65.3
+     - -64.3
      - dB
      - ``thd``
      - 59%
    * - THD at 0.28 V and 0.38 V common mode
      - at most -40
-     - -61.2, -67.8
-     - -59.9, -68.4
-     - -60.1, -66.1
+     - -61.5, -68.5
+     - -60.2, -68.7
+     - -60.4, -66.9
      - dB
      - ``thd``
      - 50%
    * - Output offset before trim, 3 sigma of 30 samples at tt
      - within +/-40
-     - 8.56
+     - 5.88
      -
      -
      - mV
@@ -221,39 +224,39 @@ worst corner as a share of the limit (of the window for two-sided limits).
      - 79%
    * - Supply current after trim
      - at most 4
-     - 1.44
-     - 1.63
+     - 1.43
+     - 1.61
      - 1.47
      - uA
      - ``supply``
      - 59%
    * - 1 kHz gain of the held ADC samples
      - -1.0 to 0.5
-     - -0.179
-     - -0.138
-     - -0.206
+     - -0.178
+     - -0.137
+     - -0.203
      - dB
      - ``function``
      - 43%
    * - Settling after a 1 us supply ramp, within 2 mV
      - at most 1000
-     - 358
-     - 500
-     - 251
+     - 411
+     - 561
+     - 292
      - us
      - ``startup``
      - 50%
    * - Buffer phase margin with 2 pF
      - at least 45
-     - 50.7
-     - 52.0
-     - 49.8
+     - 51.7
+     - 52.9
+     - 50.8
      - deg
      - ``stability``
      - 11%
    * - Damped integrator phase margin, code 15
      - at least 60
-     - 89.3
+     - 89.2
      - 89.4
      - 89.1
      - deg
@@ -262,7 +265,7 @@ worst corner as a share of the limit (of the window for two-sided limits).
    * - Smallest DC gain, input 0.21 V to 0.47 V after trim
      - at least 0.95
      - 0.966
-     - 0.964
+     - 0.965
      - 0.964
      - 
      - ``range``
@@ -270,7 +273,7 @@ worst corner as a share of the limit (of the window for two-sided limits).
    * - Model -3 dB frequency against the transistors
      - -3 to 3
      - -1.44
-     - -1.14
+     - -1.17
      - -1.72
      - %
      - ``model``
