@@ -356,3 +356,8 @@ with two cores. The tt corner of the target was not rerun.
 
 Both crossed extremes now hold every sample, against 28 of 30 at slow_low_rc
 before. The thinnest margin is 0.098 kHz at fast_high_rc, about three sigma.
+
+``make trim-mismatch`` was run again on the same netlists (its own command,
+with two cores): over 30 fixed-seed samples at tt the largest step between
+adjacent codes ranges from 3.311% to 3.404% (sigma 0.024), so every sample
+holds the 3.5% limit.

@@ -101,12 +101,12 @@ Each drawn leaf and the macro are signed off on their own extractions, with zero
 
 The macro (`layout/boslf.py`) places the trim DAC and the bias beside the core, the buffer above the capacitor array next to `out`, joins them with straight wires on fixed tracks and draws a ring of metal4 and metal5, vss outside and vdd inside. Magic writes its LEF, which signoff checks for size and pin metal. Its 291,894 um2 misses the 250,000 um2 aimed for, which stands in `signoff/pending`. The macro and the core are shown in `doc/boslf_layout.png` and `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
 
-Runs too long for CI are make targets, recorded in `doc/crossings.rst`. On the drawn leaves only the crossed extremes of `make f3db-mismatch` were run again, and every other long run below comes from the design before the bias, DAC and buffer were drawn and the tails and DAC diode enlarged. That they were not rerun stands in `signoff/pending`.
+Runs too long for CI are make targets, recorded in `doc/crossings.rst`. On the drawn leaves the crossed extremes of `make f3db-mismatch` and `make trim-mismatch` were run again, and every other long run below comes from the design before the bias, DAC and buffer were drawn and the tails and DAC diode enlarged. That they were not rerun stands in `signoff/pending`.
 
 - `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. On the drawn leaves all 30 hold at ss with low R and C and 0 C (9.987 kHz to 10.337 kHz, code 0) and at ff with high R and C and 70 C (9.598 kHz to 9.743 kHz, code 15). Before the tails and the DAC diode were enlarged, 2 of 30 trimmed above 10.5 kHz at ss with low R and C (the attempts are in `doc/failures.rst` section 14).
 - `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies. On the earlier design every row held at every one of them, and the two far crossings trimmed to 10.401 kHz and 9.607 kHz.
 - `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. On the earlier design the cutoff moved -0.11% to -0.97% over temperature with the code held, against the 0.5% aimed for, and this stands in `signoff/pending`.
-- `make trim-mismatch` gave the largest step of 30 fixed-seed samples at tt between 3.265% and 3.402% on the earlier design, all under 3.5%.
+- `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.311% and 3.404% on the drawn leaves, all under 3.5%.
 - `make model-records` fits the model at tt, slow and fast, runs the `thd` bench at 0.28 V, 0.33 V and 0.38 V common mode, and uses the model for THD against amplitude up to 120 mV and a sampled record of 8192 points at 80 kS/s. On the earlier design the model read within 0 dB to 3.6 dB of the transistors at 60 mV, lower at every point. These are model figures, in section 8 of the datasheet.
 
 Block figures that no row holds come from `signoff sim` runs of the block benches on the design before the bias, DAC and buffer were drawn and the tails enlarged, and were not rerun on this one. The `ota` bench gave Gm = 0.906 uS at code 8 and tt with x = gm R/2 = 0.839, and Gm from 0.699 uS (code 0) to 1.138 uS (code 15), a span of 1.628. Over 30 samples at tt its Gm varies by 0.97% (1 sigma), of which the bias current gave 0.98% of current, the DAC ratio 0.12%, one tail against the DAC diode 1.28% and the OTA's own Gm per tail current 0.98%. The `sample` bench gave a held sample within 1.6 mV of the DC output at tt (2.4 mV at slow). The `thd` bench gave -65.4 dB at v4 against -65.2 dB at out at tt, so the ladder sets the distortion.
