@@ -173,7 +173,7 @@ worst corner as a share of the limit (of the window for two-sided limits).
      - 10.042
      - kHz
      - ``ac``
-     - 64%
+     - 32%
    * - Passband deviation from the Butterworth to 5 kHz
      - at most 0.5
      - 0.022

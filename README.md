@@ -56,7 +56,7 @@ Every figure below comes from the filter with its core (`boslf_core`), bias (`bo
 
 | Row | Limit | tt | slow | fast | Unit | Bench | Margin |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim | 9.5 to 10.5 | 9.954 | 9.820 | 10.042 | kHz | `ac` | 64% |
+| -3 dB frequency after trim | 9.5 to 10.5 | 9.954 | 9.820 | 10.042 | kHz | `ac` | 32% |
 | Passband deviation from the Butterworth prototype to 5 kHz | at most 0.5 | 0.022 | 0.029 | 0.018 | dB | `ac` | 94% |
 | Passband deviation, worst of 10 mismatch samples at tt | at most 0.5 | 0.035 | | | dB | `ac` | 93% |
 | Attenuation at 40 kHz | at least 42 | 50.3 | 50.2 | 50.7 | dB | `ac` | 19% |
