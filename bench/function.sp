@@ -6,7 +6,10 @@ boslf function from power-up, sampled by the ADC
 vin      src   0     dc 0.33 ac 1 sin(0.33 0.06 1k)
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/adc_sampler.inc
-xadc     out   cs    vdd   0     adc_sampler
+
+* The clocks start 0.1 ms before the first sample that is read, so that the
+* buffer has met eight acquisitions before it counts.
+xadc     out   cs    vdd   0     adc_sampler start=1.1m
 
 .save v(out) v(src) v(cs) v(xadc.phis)
 .include $ROOT/bench/trim_search.inc
@@ -17,9 +20,10 @@ xadc     out   cs    vdd   0     adc_sampler
 
 .control
 
-* power-up from zero with a 10 us ramp, samples from 1.2 ms on
+* power-up from zero with a 10 us ramp, one period of samples from 1.2 ms on
 alter @vsupply[pwl] = [ 0 0 10u $trim_vcorner ]
-tran 0.2u 4.2m 0 0.5u uic
+tran 0.2u 2.2m 0 0.5u uic
+rusage all
 wrdata function.txt v(src) v(cs) v(xadc.phis)
 echo "code = $trim_code"
 

@@ -13,6 +13,7 @@ import numpy as np
 # switch's charge injection has settled and before the next reset.
 HOLD_READ_DELAY = 1.5e-6
 FUNCTION_START = 1.2e-3
+FUNCTION_PERIODS = 1
 
 
 class MeasureError(ValueError):
@@ -112,16 +113,23 @@ def sine_fit(times, samples, frequency_hz):
     return float(np.hypot(a, b)), float(np.degrees(np.arctan2(b, a)))
 
 
-def sampled_gain(time, source, held, clock, frequency_hz, delay, start, threshold):
+def sampled_gain(time, source, held, clock, frequency_hz, delay, start, threshold, periods=None):
     """Gain in dB and phase in degrees of the held samples against the source.
 
     Each sample is the held voltage a fixed delay after the sampling switch
     opens (clock falling), and the source is read at the opening instant.
+    With periods given, only the samples of that many whole periods from
+    start are fitted, and the record must reach their end.
     """
     time, held = _check_waveform(time, held)
     _, source = _check_waveform(time, source)
     edges = falling_edges(time, clock, threshold)
     edges = edges[(edges >= start) & (edges + delay <= time[-1])]
+    if periods is not None:
+        stop = start + periods / frequency_hz
+        if time[-1] < stop * (1 - 1e-9):
+            raise MeasureError(f"record ends at {time[-1]:.6g} s, before the last period ends at {stop:.6g} s")
+        edges = edges[edges < stop]
     held_samples = np.interp(edges + delay, time, held)
     source_samples = np.interp(edges, time, source)
     amplitude_out, phase_out = sine_fit(edges, held_samples, frequency_hz)
@@ -223,7 +231,7 @@ def post_function():
     """function.txt holds the source, the held capacitor and the sampling clock."""
     time, (source, held, clock) = read_wrdata(os.path.join(_run_directory(), "function.txt"), 3)
     settings = dict(frequency_hz=1e3, delay=HOLD_READ_DELAY, start=FUNCTION_START,
-                    threshold=0.5 * float(np.max(clock)))
+                    threshold=0.5 * float(np.max(clock)), periods=FUNCTION_PERIODS)
     gain, phase, count = sampled_gain(time, source, held, clock, **settings)
     print(f"gain_1k_db = {gain:.3f}")
     print(f"phase_1k_deg = {phase:.2f}")

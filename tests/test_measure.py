@@ -119,6 +119,23 @@ def test_wrong_edge_reads_the_reset_level():
     assert wrong < -1.5
 
 
+def test_whole_periods_alone_are_fitted():
+    time, source, held, clock = sampler(0.5, -15.0)
+    gain, phase, count = measure.sampled_gain(time, source, held, clock, periods=1, **SETTINGS)
+    assert count == 80
+    assert gain == pytest.approx(-6.02, abs=0.02)
+    assert phase == pytest.approx(-15.0, abs=0.5)
+    _, _, count = measure.sampled_gain(time, source, held, clock, periods=2, **SETTINGS)
+    assert count == 160
+
+
+def test_record_short_of_its_periods_fails():
+    time, source, held, clock = sampler(1.0, 0.0)
+    keep = time < 1.9e-3
+    with pytest.raises(measure.MeasureError, match="before the last period"):
+        measure.sampled_gain(time[keep], source[keep], held[keep], clock[keep], periods=1, **SETTINGS)
+
+
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such file"):
         measure.read_wrdata(str(tmp_path / "absent.txt"), 2)
