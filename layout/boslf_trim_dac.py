@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import klayout.db as db
 
-from primitives import LI, M1, M2, M3, VIA1, box, finish, generate_devices, label, pad, via, wire
+from primitives import LI, M1, M2, M3, M4, VIA1, box, finish, generate_devices, label, pad, via, wire
 
 TAP, PSDM, NSDM, LICON, MCON = (65, 44), (94, 20), (93, 44), (66, 44), (67, 44)
 
@@ -12,12 +12,12 @@ TAP, PSDM, NSDM, LICON, MCON = (65, 44), (94, 20), (93, 44), (66, 44), (67, 44)
 # ----------------------------------------------------------------------------
 # Array devices have no guard ring and their gate contacts on one side, so
 # that they abut in long rows; tap strips between the rows tie the substrate.
+# A short dummy finger ends each row: the end units then see the same poly
+# pitch and diffusion as the inner ones, which is all their matching needs.
 
 ARRAY = "sky130_fd_pr__nfet_01v8 guard 0 botc 0"
 DEVICES = {
-    "dummy":         f"{ARRAY} w 5 l 20 nf 1",
-    "dummy3":        f"{ARRAY} w 5 l 20 nf 3",
-    "row_dummy":     f"{ARRAY} w 5 l 20 nf 14",
+    "dummy":         f"{ARRAY} w 5 l 0.5 nf 1",
     "string":        f"{ARRAY} w 5 l 20 nf 2",
     "extra":         f"{ARRAY} w 5 l 20 nf 5",
     "cascode":       f"{ARRAY} w 5 l 0.5 nf 4",
@@ -62,12 +62,12 @@ RAIL = 1.6
 STRAP = 1.2
 TRACK_PITCH = 0.6
 
-# M2 tracks over a row, from its channel side, and M3 buses over the right
-# dummies. The extra strings of bits 2 and 3 span several rows, so their top
-# nodes ye2 and ye3 are bused too.
-CELL_TRACK = {"local": 0, "iin": 1, "vbp": 2, "d0": 3, "d1": 4, "d2": 5, "d3": 6}
+# M2 tracks over a row, from its channel side, and M3 buses beside the array.
+# The extra strings of bits 2 and 3 span several rows, so their top nodes ye2
+# and ye3 are bused too.
+CELL_TRACK = {"local": 0, "iin": 1, "d0": 2, "d1": 3, "d2": 4, "d3": 5}
 STRING_TRACK = {"local": 1, "ye2": 1, "ye3": 1, "e0": 2, "e1": 3, "e2": 4, "e3": 5}
-BUSES = ["iin", "vbp", "d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3", "ye2", "ye3"]
+BUSES = ["vbp", "iin", "d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3", "ye2", "ye3"]
 
 
 def group(row, column):
@@ -126,6 +126,24 @@ def stripe_via(cell, x, y):
     box(cell, M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
+def bare_midpoints(device):
+    """Takes the metal1 and its contacts off the inner stripes of the unit strings.
+
+    Those nodes never leave the diffusion, and bare li keeps them out of reach
+    of the vbp lines, whose coupling into them stalls a transient from zero.
+    Called once every row has read its stripes.
+    """
+    for key in ("string", "extra"):
+        cell = device[key]
+        stripes = sorted(_boxes(cell, M1, _is_stripe), key=lambda b: b.left)[1:-1]
+        for layer in (M1, MCON):
+            index = cell.layout().find_layer(*layer)
+            doomed = [shape for shape in cell.shapes(index).each()
+                      if any(stripe.contains(shape.dbbox().center()) for stripe in stripes)]
+            for shape in doomed:
+                cell.shapes(index).erase(shape)
+
+
 def own_names(layout, device):
     """Generated cells take the block's prefix, so that the macro can read every leaf."""
     for index, cell in enumerate(device.values()):
@@ -143,7 +161,7 @@ def cell_row(row):
         x = f"x{row}_{column}"
         if kind == "half":
             return items + [("string", ["vss", None, x], "iin"), ("cascode_half", [x, "vbp", x], "iin"),
-                            ("dummy3", ["vss"] * 4, "vss")]
+                            ("dummy_string", ["vss"] * 3, "vss"), ("dummy", ["vss"] * 2, "vss")]
         drain = DRAIN[kind]
         items += [("string", ["vss", None, x], "iin"), ("cascode", [x, drain, x, drain, x], "iin"),
                   ("string", [x, None, "vss"], "iin")]
@@ -155,11 +173,11 @@ def string_row(bit):
     ye, steered = f"ye{bit[1]}", f"e{bit[1]}"
     if bit == "b0":
         middle = [("extra", ["vss"] + inner + [ye], "iin"), ("extra_single", [ye, steered], "iin"),
-                  ("extra", ["vss"] * 6, "vss")]
+                  ("dummy_extra", ["vss"] * 6, "vss")]
     else:
         middle = [("extra", ["vss"] + inner + [ye], "iin"), ("extra_cascode", [ye, steered, ye], "iin"),
                   ("extra", [ye] + inner + ["vss"], "iin")]
-    return [("string", ["vss"] * 3, "vss")] + middle + [("string", ["vss"] * 3, "vss")]
+    return [("dummy", ["vss"] * 2, "vss")] + middle + [("dummy", ["vss"] * 2, "vss")]
 
 
 def abuts(device, left, right):
@@ -258,7 +276,7 @@ def tracks(top, row, index_of, bus_x):
     """M2 tracks over the row: local nets join their stripes, the rest run to their bus."""
     nets = {}
     for stripe, net in row.stripes:
-        if net is not None and net != "vss":
+        if net not in (None, "vss", "vbp"):
             nets.setdefault(net, []).append(stripe.center().x)
     ends = []
     for net, xs in nets.items():
@@ -271,6 +289,37 @@ def tracks(top, row, index_of, bus_x):
         if not local:
             ends.append((net, y))
     return ends
+
+
+def vbp_drains(top, row):
+    """Lifts each vbp stripe to M4 over the row's tap channel; returns the channel line and the drains' x.
+
+    vbp moves at power-up, and a few attofarads from it into the floating
+    string midpoints stall a transient from zero. Its lines therefore run on M4
+    along the channels, over vss strips on M2 and M3 and the channel's vss bar.
+    """
+    xs = [stripe.center().x for stripe, net in row.stripes if net == "vbp"]
+    if not xs:
+        return None
+    sign = 1 if row.down else -1
+    y_line = row.far + sign * CHANNEL_GAP / 2
+    y_via = row.far - sign * 0.18
+    for x in xs:
+        box(top, M1, x - 0.13, y_via - 0.16, x + 0.13, y_via + 0.16)
+        via(top, x, y_via, M1, M4)
+        wire(top, M4, x, y_via, x, y_line, 0.3)
+    return y_line, xs
+
+
+def vss_shield(top, y, x0, x1, drains):
+    """vss strips on M2 and M3 along a tap channel, tied to its vss bar clear of the drain vias."""
+    box(top, M2, x0, y - 0.25, x1, y + 0.25)
+    box(top, M3, x0, y - 0.165, x1, y + 0.165)
+    x = x0 + 0.5
+    while x < x1 - 0.3:
+        if all(abs(x - drain) > 1.0 for drain in drains):
+            via(top, x, y, M1, M3)
+        x += 5.0
 
 
 def vss_stripes(top, row, bar):
@@ -366,32 +415,36 @@ def bit_block(top, device, bit, x0, levels, bus_x, vss_x, vdd_x, right_edge):
     return y_t, exits, y_vss
 
 
-def output_diode(top, device, x0, ceiling, vdd_y, levels, bus_x):
-    """The OTA tail's string layout, vdd-ypa-vbp-ypc-vdd, gates on the shared drain."""
-    # bounding box from x0, its top at the ceiling
-    local = device["diode"].dbbox()
-    local_stripes = sorted(_boxes(device["diode"], M1, _is_stripe), key=lambda b: b.left)
-    diode = Part(top, device["diode"], x0 - local.left + local_stripes[0].center().x,
-                 ceiling - local.top + local_stripes[0].top)
+def output_diode(layout, device):
+    """The OTA tail's string layout, vdd-ypa-vbp-ypc-vdd, gates on the shared drain, in its own cell.
+
+    The cell is placed turned a quarter, so that its fingers run across the
+    array rows and it fits the periphery column. Returns the cell, the x of the
+    vdd bar and the x of the drain stripe.
+    """
+    cell = layout.create_cell("boslf_trim_dac_diode")
+    diode = Part(cell, device["diode"], 0.0, 0.0)
     stripes, gates = diode.stripes, diode.pads
     contacts = sorted(diode.boxes(LI, lambda b: b.height() > 1.0 and b.width() < 0.3), key=lambda b: b.left)[1:-1]
 
     # gate bar, joined to the shared drain
-    box(top, M1, gates[0].left, gates[0].bottom - 0.015, gates[-1].right, gates[0].top + 0.015)
-    box(top, M1, gates[1].right, gates[0].bottom, gates[2].left, stripes[2].bottom + 0.05)
+    box(cell, M1, gates[0].left, gates[0].bottom - 0.015, gates[-1].right, gates[0].top + 0.015)
+    box(cell, M1, gates[1].right, gates[0].bottom, gates[2].left, stripes[2].bottom + 0.05)
 
-    # sources to the rail, which also tie the well
+    # sources to a vdd bar over the ring, which also tie the well
+    ring_top = diode.ring("top")
+    bar = ring_top.top + 0.4
     for stripe, contact in ((stripes[0], contacts[0]), (stripes[-1], contacts[-1])):
-        box(top, M1, stripe.left, stripe.top - 0.05, stripe.right, vdd_y + 0.1)
-        box(top, LI, contact.left, contact.top - 0.01, contact.right, diode.ring("top").bottom + 0.01)
+        box(cell, M1, stripe.left, stripe.top - 0.05, stripe.right, bar + 0.3)
+        box(cell, LI, contact.left, contact.top - 0.01, contact.right, ring_top.bottom + 0.01)
+    box(cell, M1, stripes[0].left, bar - 0.3, stripes[-1].right, bar + 0.3)
 
-    # shared drain out to the vbp bus
+    # shared drain out past the gate side on M2
     drain = stripes[2]
-    level = [y for y in levels if drain.bottom + 0.3 < y < drain.top - 0.3][0]
-    stripe_via(top, drain.center().x, level)
-    box(top, M2, bus_x["vbp"] - 0.13, level - 0.16, drain.center().x + 0.13, level + 0.16)
-    via(top, bus_x["vbp"], level, M2, M3)
-    return level
+    x = drain.center().x
+    stripe_via(cell, x, drain.center().y)
+    box(cell, M2, x - 0.16, diode.bbox.bottom - 0.5, x + 0.16, drain.center().y + 0.16)
+    return cell, bar, (stripes[0].left, stripes[-1].right), x, diode.bbox.bottom - 0.5
 
 # ----------------------------------------------------------------------------
 # Trim DAC
@@ -401,17 +454,18 @@ def output_diode(top, device, x0, ceiling, vdd_y, levels, bus_x):
 def trim_dac():
     layout, device = generate_devices(DEVICES, "boslf_trim_dac_devices")
     own_names(layout, device)
+    for key in ("string", "extra"):
+        device[f"dummy_{key}"] = device[key].dup()
+        device[f"dummy_{key}"].name = f"boslf_trim_dac_dummy_{key}"
     top = layout.create_cell("boslf_trim_dac")
 
     # rows from the bottom: fixed, strings, bits, strings, fixed
-    active = [("cells", cell_row(r)) for r in range(12)]
-    active += [("strings", string_row(bit)) for bit in STRINGS_BELOW]
-    active += [("cells", cell_row(r)) for r in range(12, 17)]
-    active += [("strings", string_row(bit)) for bit in STRINGS_ABOVE]
-    active += [("cells", cell_row(r)) for r in range(17, CELL_ROWS)]
-    dummy_row = ("dummy", [("row_dummy", ["vss"] * 15, "vss")])
-    sequence = [dummy_row] + active + [dummy_row]
-    down = [True] + [index % 2 == 1 for index in range(len(active))] + [True]
+    sequence = [("cells", cell_row(r)) for r in range(12)]
+    sequence += [("strings", string_row(bit)) for bit in STRINGS_BELOW]
+    sequence += [("cells", cell_row(r)) for r in range(12, 17)]
+    sequence += [("strings", string_row(bit)) for bit in STRINGS_ABOVE]
+    sequence += [("cells", cell_row(r)) for r in range(17, CELL_ROWS)]
+    down = [index % 2 == 1 for index in range(len(sequence))]
 
     x_left = STRAP + 0.6
     cell_length = row_length(device, cell_row(0))
@@ -420,8 +474,11 @@ def trim_dac():
     last_active = x_left + cell_length - row_length(device, [("dummy", ["vss"] * 2, "vss")])
     bus_x = {net: last_active + 1.5 + index for index, net in enumerate(BUSES)}
 
-    # vertical stack, gate-contact sides paired and tap channels between pairs
-    edges, channels = [RAIL + 0.5], []
+    # vertical stack, gate-contact sides paired and tap channels between pairs;
+    # the outer fixed rows stand as the bit rows' dummies
+    low = RAIL + 0.3
+    channels = [(low, low + CHANNEL_GAP)]
+    edges = [low + CHANNEL_GAP + UNIT_W]
     for index in range(1, len(sequence)):
         if down[index]:
             edges.append(edges[-1] + CONTACT_GAP)
@@ -429,26 +486,24 @@ def trim_dac():
             low = edges[-1] + UNIT_W
             channels.append((low, low + CHANNEL_GAP))
             edges.append(low + CHANNEL_GAP + UNIT_W)
-    low = edges[-1] + UNIT_W
-    channels.append((low, low + CHANNEL_GAP))
-    vdd_y = low + CHANNEL_GAP + 0.3
+    if down[-1]:
+        low = edges[-1] + UNIT_W
+        channels.append((low, low + CHANNEL_GAP))
+        vdd_y = low + CHANNEL_GAP + 0.3
+    else:
+        vdd_y = edges[-1] + 0.7
     height = vdd_y + RAIL
 
     bars = [channel(top, lo, hi, 0, x_right + STRAP) for lo, hi in channels]
     bus_y = {net: [] for net in BUSES}
     band_lines = []
+    vbp_lines = {}
     for index, ((kind, items), edge) in enumerate(zip(sequence, edges)):
         start = x_left if kind == "cells" else axis - row_length(device, items) / 2
         row = Row(top, device, items, start, edge, down[index])
         band_lines.append(row.band_line())
-        bar = bars[(index + 1) // 2] if row.down else bars[index // 2]
-        vss_stripes(top, row, bar)
+        vss_stripes(top, row, bars[(index + 1) // 2])
 
-        # bottom dummy row, its gates straight down to the rail
-        if index == 0:
-            first, last = row.pads[0][0], row.pads[-1][0]
-            box(top, M1, first.left, RAIL - 0.1, last.right, first.top)
-            continue
         via_x = gate_band(top, row)
         if via_x is not None:
             y = row.band_line()
@@ -458,30 +513,53 @@ def trim_dac():
         for net, y in tracks(top, row, CELL_TRACK if kind == "cells" else STRING_TRACK, bus_x):
             via(top, bus_x[net], y, M2, M3)
             bus_y[net].append(y)
+        drains = vbp_drains(top, row)
+        if drains is not None:
+            y, xs = drains
+            vbp_lines.setdefault(round(y, 3), []).extend(xs)
+
+    # vbp lines along the shielded channels to their bus
+    for y, xs in vbp_lines.items():
+        vss_shield(top, y, x_left, last_active + 0.4, xs)
+        wire(top, M4, min(xs) - 0.15, y, bus_x["vbp"], y, 0.3)
+        via(top, bus_x["vbp"], y, M3, M4)
+        bus_y["vbp"].append(y)
 
     # vss straps at both sides
     box(top, M1, 0, 0, STRAP, bars[-1])
     box(top, M1, x_right, 0, x_right + STRAP, bars[-1])
 
-    # switch blocks and diode beside the array, reached on the free levels of
-    # the gate-contact bands and tap channels
-    x0 = x_right + STRAP + 2.0
-    diode_width = device["diode"].dbbox().width()
-    vdd_x = x0 + diode_width + 0.8
+    # switch blocks beside the array, reached on the free levels of the
+    # gate-contact bands and tap channels, and the diode above them
+    diode, bar, bar_ends, drain_x, drain_end = output_diode(layout, device)
+    box_diode = diode.dbbox()
+    x0 = max(x_right + STRAP, bus_x[BUSES[-1]] + 0.25) + 2.0
+    vdd_x = x0 + bar - box_diode.bottom
     width = vdd_x + 0.8
     ports, vss_low = {}, None
     for bit in range(4):
-        pair = 9 + 2 * bit
-        a, b = band_lines[1 + 2 * pair], band_lines[2 + 2 * pair]
-        c, d = band_lines[3 + 2 * pair], band_lines[4 + 2 * pair]
+        pair = 3 + 2 * bit
+        a, b = band_lines[2 * pair], band_lines[2 * pair + 1]
+        c, d = band_lines[2 * pair + 2], band_lines[2 * pair + 3]
         levels = [a, b, bars[pair + 1], c, d]
         y_t, exits, y_vss = bit_block(top, device, bit, x0, levels, bus_x, x_right + 0.1, vdd_x, width)
         ports[f"t{bit}"] = y_t
         vss_low = y_vss if vss_low is None else min(vss_low, y_vss)
         for net, y in exits:
             bus_y[net].append(y)
-    level = output_diode(top, device, x0, vdd_y - 0.5, vdd_y, band_lines[-1:], bus_x)
+
+    # turned a quarter clockwise, its drain on the highest channel line it reaches
+    ceiling = vdd_y - 0.6 + box_diode.left
+    level = max(y for y in bars if y <= ceiling - drain_x)
+    shift = db.DVector(vdd_x - bar, level + drain_x)
+    top.insert(db.DCellInstArray(diode.cell_index(), db.DTrans(db.DTrans.R270, shift)))
+    box(top, M2, bus_x["vbp"] - 0.13, level - 0.16, drain_end + shift.x + 0.16, level + 0.16)
+    via(top, bus_x["vbp"], level, M2, M3)
     bus_y["vbp"].append(level)
+    for y in (shift.y - bar_ends[1] + 0.3, shift.y - bar_ends[0] - 0.3):
+        via(top, vdd_x, y, M1, M2)
+
+    bare_midpoints(device)
 
     # vdd strap down the periphery
     box(top, M2, vdd_x - 0.25, vss_low, vdd_x + 0.25, vdd_y + 1.1)
