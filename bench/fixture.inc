@@ -9,8 +9,8 @@
 .include $ROOT/bench/pins.inc
 
 * top-level wiring
-cwvbp    xdut.vbp   0    11f
-cwidac   xdut.idac  0    17f
-cwibuf   xdut.ibuf  0    29f
-cwv4     xdut.v4    0    4f
-cwout    out        0    7f
+cwvbp    xdut.vbp   0    22f
+cwidac   xdut.idac  0    37f
+cwibuf   xdut.ibuf  0    21f
+cwv4     xdut.v4    0    24f
+cwout    out        0    1f

@@ -9,20 +9,20 @@ from primitives import BUILD, LABEL, M1, M2, M3, M4, M5, RCFILE, box, label, via
 
 LEAVES = ("boslf_core", "boslf_trim_dac", "boslf_bias", "boslf_buffer")
 
-# ring, outer vss and inner vdd
-RING_WIDTH = 4.0
-RING_GAP = 2.0
-CLEAR = 4.0
+# ring, outer vss and inner vdd, metal5 spaced by its own rule
+RING_WIDTH = 2.0
+RING_GAP = 1.6
+CLEAR = 1.4
 MARGIN = 2 * RING_WIDTH + RING_GAP + CLEAR
 
 # spacing between leaves
-CHANNEL = 12.0
-GAP = 22.0
-ABOVE_CORE = 8.0
-BUFFER_X = 240.0
+GAP = 6.0
+ABOVE_CORE = 4.0
+ROOM = 40.0
 
-# vertical tracks in the gap, from its left edge
-TRACK = {"t3": 2.0, "t2": 3.6, "t1": 5.2, "t0": 6.8, "idac": 10.0, "vbp": 13.0, "in": 17.0}
+# vertical tracks in the gap from its left edge, and trim pin tracks from the
+# DAC's left edge down to the bottom edge
+TRACK = {"t3": 118.45, "t2": 93.94, "t1": 69.42, "t0": 44.9, "idac": 1.5, "vbp": 3.0, "in": 4.5}
 WIDTH = {M2: 0.32, M3: 0.4, M4: 0.4}
 
 # ----------------------------------------------------------------------------
@@ -54,14 +54,17 @@ def load(layout, name):
 
 
 class Leaf:
-    """A leaf placed by its lower-left corner, with its pins in the macro's frame."""
+    """A leaf placed by its lower-left corner, turned or mirrored, with its pins in the macro's frame."""
 
-    def __init__(self, top, cell, pins, x, y):
-        bbox = cell.dbbox()
-        shift = db.DVector(x - bbox.left, y - bbox.bottom)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
-        self.box = bbox.moved(shift)
-        self.pins = {name: (layer, px + shift.x, py + shift.y) for name, (layer, px, py) in pins.items()}
+    def __init__(self, top, cell, pins, x, y, orientation=db.DTrans.R0):
+        turned = cell.dbbox().transformed(db.DTrans(orientation))
+        trans = db.DTrans(orientation, db.DVector(x - turned.left, y - turned.bottom))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.box = cell.dbbox().transformed(trans)
+        self.pins = {}
+        for name, (layer, px, py) in pins.items():
+            point = trans * db.DPoint(px, py)
+            self.pins[name] = (layer, point.x, point.y)
 
     def pin(self, name):
         return self.pins[name][1:]
@@ -96,37 +99,39 @@ def macro():
     cells = {name: load(layout, name) for name in LEAVES}
     top = layout.create_cell("boslf")
 
-    # floorplan
-    dac_cell, bias_cell = cells["boslf_trim_dac"][0], cells["boslf_bias"][0]
-    left_width = max(dac_cell.dbbox().width(), bias_cell.dbbox().width())
-    dac = Leaf(top, *cells["boslf_trim_dac"], MARGIN, MARGIN)
-    bias = Leaf(top, *cells["boslf_bias"], MARGIN, dac.box.top + CHANNEL)
-    gap_left = MARGIN + left_width
+    # floorplan: the DAC turned a quarter in the left column with the buffer
+    # over it, the bias over the core against the right side
+    dac = Leaf(top, *cells["boslf_trim_dac"], MARGIN, MARGIN, db.DTrans.R270)
+    gap_left = dac.box.right
     core = Leaf(top, *cells["boslf_core"], gap_left + GAP, MARGIN)
-    buffer = Leaf(top, *cells["boslf_buffer"], core.box.left + BUFFER_X, core.box.top + ABOVE_CORE)
+    bias_width = cells["boslf_bias"][0].dbbox().width()
+    bias = Leaf(top, *cells["boslf_bias"], core.box.right - bias_width, core.box.top + ABOVE_CORE, db.DTrans.M90)
+    inner_top = bias.box.top
+    buffer_height = cells["boslf_buffer"][0].dbbox().height()
+    buffer = Leaf(top, *cells["boslf_buffer"], MARGIN, inner_top - buffer_height, db.DTrans.M90)
+    # the buffer keeps ROOM free on its right for a filter of its own
+    if dac.box.top + ABOVE_CORE > buffer.box.bottom or buffer.box.right + ROOM > gap_left:
+        raise ValueError("the buffer does not fit over the DAC")
     track = {net: gap_left + offset for net, offset in TRACK.items()}
 
-    inner_right = max(core.box.right, buffer.box.right) + CLEAR
-    inner_top = max(bias.box.top, buffer.box.top) + CLEAR
-    width = inner_right + RING_GAP + 2 * RING_WIDTH
-    height = inner_top + RING_GAP + 2 * RING_WIDTH
+    width = core.box.right + CLEAR + RING_GAP + 2 * RING_WIDTH
+    height = inner_top + CLEAR + RING_GAP + 2 * RING_WIDTH
 
-    # trim pins down the gap to the bottom edge
+    # trim pins down to the bottom edge
     for bit in ("t0", "t1", "t2", "t3"):
         x, y = dac.pin(bit)
-        path(top, [(x, y), (track[bit], y), (track[bit], WIDTH[M2] / 2)], [M3, M2])
-        label(top, M2, track[bit], 0.3, bit)
+        jog = dac.box.bottom - 0.7
+        path(top, [(x, y), (x, jog), (dac.box.left + TRACK[bit], jog), (dac.box.left + TRACK[bit], WIDTH[M3] / 2)],
+             [M3, M3, M3])
+        label(top, M3, dac.box.left + TRACK[bit], 0.3, bit)
 
-    # vbp and idac leave the DAC's top edge into the channel
-    channel_y = dac.box.top + CHANNEL / 2
+    # vbp and idac leave the DAC's side into the gap
     x, y = dac.pin("vbp")
     vbp_x, vbp_y = core.pin("vbp")
-    path(top, [(x, y), (x, channel_y - 1.0), (track["vbp"], channel_y - 1.0), (track["vbp"], vbp_y),
-               (vbp_x, vbp_y)], [M3, M3, M2, M3])
+    path(top, [(x, y), (track["vbp"], y), (track["vbp"], vbp_y), (vbp_x, vbp_y)], [M3, M2, M3])
     x, y = dac.pin("iin")
     idac_x, idac_y = bias.pin("idac")
-    path(top, [(x, y), (x, channel_y + 1.0), (track["idac"], channel_y + 1.0), (track["idac"], idac_y),
-               (idac_x, idac_y)], [M3, M3, M2, M3])
+    path(top, [(x, y), (track["idac"], y), (track["idac"], idac_y), (idac_x, idac_y)], [M3, M2, M3])
 
     # input from the top edge to the core's input bus
     in_x, in_y = core.pin("in")
@@ -136,7 +141,7 @@ def macro():
     # bias to buffer reference
     ibuf_x, ibuf_y = bias.pin("ibuf")
     ibias_x, ibias_y = buffer.pin("ibias")
-    jog_x = buffer.box.left - 4.0
+    jog_x = bias.box.left - 3.0
     path(top, [(ibuf_x, ibuf_y), (jog_x, ibuf_y), (jog_x, ibias_y), (ibias_x, ibias_y)], [M3, M2, M3])
 
     # v4 up from the core's bus to the buffer input
@@ -160,10 +165,10 @@ def macro():
     wire(top, M3, x_x, x_y, x_x, x_y + 1.0, 0.4)
     wire(top, M3, fd_x, fd_y + 1.0, x_x, x_y + 1.0, 0.4)
 
-    # output to the right edge
+    # output to the left edge
     out_x, out_y = buffer.pin("out")
-    wire(top, M3, out_x, out_y, width - 0.2, out_y, 0.4)
-    label(top, M3, width - 0.3, out_y, "out")
+    wire(top, M3, 0.2, out_y, out_x, out_y, 0.4)
+    label(top, M3, 0.3, out_y, "out")
 
     # supply ring, vss outside and vdd inside
     rings = {"vss": RING_WIDTH / 2, "vdd": RING_WIDTH + RING_GAP + RING_WIDTH / 2}
@@ -174,23 +179,31 @@ def macro():
         wire(top, M5, x0, y0, x1, y0, RING_WIDTH)
         wire(top, M5, x0, y1, x1, y1, RING_WIDTH)
         for x, y in ((x0, y0), (x0, y1), (x1, y0), (x1, y1)):
-            via(top, x, y, M4, M5, nx=2, ny=2)
+            via(top, x, y, M4, M5)
         label(top, M5, width / 2, y1, net)
     left = {net: inset for net, inset in rings.items()}
     right = {net: width - inset for net, inset in rings.items()}
 
     # leaf rails to the ring sides
-    for leaf, side in ((dac, left), (bias, left), (core, right), (buffer, right)):
-        for net in ("vss", "vdd"):
-            if leaf is core and net == "vdd":
-                continue
+    for leaf, side, nets in ((buffer, left, ("vss", "vdd")), (bias, right, ("vss", "vdd")), (core, right, ("vss",))):
+        for net in nets:
             x, y = leaf.pin(net)
             start = leaf.box.left if side is left else leaf.box.right
             rail_to_ring(top, y, start + (1.0 if side is left else -1.0), side[net], M4)
 
-    # core vdd rail up to the inner ring on metal5, between the OTA pins
+    # the DAC's rails run up its sides: vss across to the left ring, vdd down
+    # to the bottom one
+    x, _ = dac.pin("vss")
+    for fraction in (0.1, 0.5, 0.9):
+        rail_to_ring(top, dac.box.bottom + fraction * dac.box.height(), x, left["vss"], M4)
+    x, _ = dac.pin("vdd")
+    wire(top, M1, x, rings["vdd"], x, dac.box.bottom + 1.0, 1.6)
+    via(top, x, rings["vdd"], M1, M5)
+
+    # core vdd rail up to the inner ring on metal5, between the OTA pins and
+    # clear of the bias
     x, y = core.pin("vdd")
-    for offset in (40.0, 86.0, 132.0, 178.0):
+    for offset in (40.0, 86.0, 132.0):
         via(top, core.box.left + offset, y, M1, M5)
         wire(top, M5, core.box.left + offset, y, core.box.left + offset, height - rings["vdd"], 1.6)
 
@@ -200,9 +213,15 @@ def macro():
     return width, height
 
 
+# pin direction and use in the abstract
+PORTS = {"vdd": "use power", "vss": "use ground", "in": "class input", "t0": "class input", "t1": "class input",
+         "t2": "class input", "t3": "class input", "out": "class output"}
+
+
 def lef():
     """Magic writes the abstract with a pin for every top-cell label."""
-    script = "\n".join(["gds read boslf.gds", "load boslf", "select top cell", "port makeall",
+    ports = [f"port {name} {setting}" for name, setting in PORTS.items()]
+    script = "\n".join(["gds read boslf.gds", "load boslf", "select top cell", "port makeall", *ports,
                         "lef write boslf.lef -hide", "quit -noprompt"]) + "\n"
     (BUILD / "boslf_lef.tcl").write_text(script)
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", RCFILE, "boslf_lef.tcl"],
