@@ -17,10 +17,10 @@ DEVICES = {
     "res_trim":      "sky130_fd_pr__res_high_po_0p69 l 220",
     "n_cell":        "sky130_fd_pr__nfet_01v8 w 10 l 10 nf 2 botc 0",
     "n_dummy":       "sky130_fd_pr__nfet_01v8 w 10 l 10 nf 1 botc 0",
-    "n_cascode":     "sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 8 topc 0 guard 0",
+    "n_cascode":     "sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 4 topc 0 guard 0",
     "p_cell":        "sky130_fd_pr__pfet_01v8 w 8 l 8 nf 2 topc 0",
     "p_dummy":       "sky130_fd_pr__pfet_01v8 w 8 l 8 nf 1 topc 0",
-    "p_cascode":     "sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf 8 botc 0 guard 0",
+    "p_cascode":     "sky130_fd_pr__pfet_01v8 w 8 l 0.5 nf 5 botc 0 guard 0",
     "sense":         "sky130_fd_pr__nfet_01v8 w 5 l 20 nf 1 botc 0",
     "sense_cascode": "sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 4 topc 0 guard 0",
     "leak":          "sky130_fd_pr__nfet_01v8 w 2 l 1 nf 1 botc 0",
@@ -57,6 +57,10 @@ X_ROWS = 1.6
 SPINE = 0.7
 BUS_PITCH = 1.0
 
+# Height kept for each cascode band. The turned cascodes need less, and the
+# spare height keeps the outline and the pin places of the macro's floorplan.
+CASCODE_BAND = {"n": 5.59, "p": 5.815}
+
 # ----------------------------------------------------------------------------
 # Placement and device features
 # ----------------------------------------------------------------------------
@@ -76,6 +80,21 @@ class Turned(Placed):
         index = self.device.layout().find_layer(*layer)
         found = [shape.dbbox().transformed(self.trans) for shape in self.device.shapes(index).each()]
         return sorted((b for b in found if keep(b)), key=lambda b: (b.left, b.bottom))
+
+
+class Across:
+    """A kit transistor turned a quarter to the left, with its stripes running across.
+
+    Magic's generators only draw upright fingers. Turned, a wide finger fits
+    the short band under a mirror unit, which halves the finger count.
+    """
+
+    def __init__(self, parent, device, x, y):
+        placed = Turned(parent, device, x, y)
+        self.bbox = placed.bbox
+        metal = placed.boxes(M1)
+        self.stripes = sorted((b for b in metal if b.width() > 1.0), key=lambda b: b.bottom)
+        self.gates = sorted((b for b in metal if b.width() <= 1.0), key=lambda b: b.bottom)
 
 
 class Mos:
@@ -136,6 +155,17 @@ def drop(cell, x, y0, y1):
     via_at(cell, x, y1, M2, M3)
 
 
+def rung(cell, stripes, x):
+    """Via1 on each cross stripe at x, joined by a second-metal run."""
+    x = snap(x)
+    for stripe in stripes:
+        y = snap(stripe.center().y)
+        box(cell, M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        pad(cell, VIA1, x, y, 0.15)
+        pad(cell, M2, x, y, 0.32)
+    wire(cell, M2, x, stripes[0].center().y, x, stripes[-1].center().y, 0.32)
+
+
 def stripe_via(cell, stripe, y):
     """Via1 on a stripe at height y, with a pad wide enough for its enclosure."""
     x, y = snap(stripe.center().x), snap(y)
@@ -189,11 +219,11 @@ def mirror_row(top, device, kind, y_unit, order, nets, band_net, bus, up):
     left.tie_gate(top, 0, 0)
     right.tie_gate(top, 0, 1)
 
-    # cascodes, straps and the unit-to-cascode links
+    # turned cascodes, their rungs and the unit-to-cascode links
     verticals = []
-    cascode_height = cascode.dbbox().height()
+    cascode_width, cascode_height = cascode.dbbox().height(), cascode.dbbox().width()
     y_cascode = pairs[0].bbox.top + 0.3 if up else pairs[0].bbox.bottom - cascode_height
-    runs, run = [], []
+    runs, run, columns = [], [], []
     for position, group in enumerate(order):
         pair = pairs[position // 2]
         side = position % 2
@@ -204,37 +234,45 @@ def mirror_row(top, device, kind, y_unit, order, nets, band_net, bus, up):
                 runs.append(run)
             run = []
             continue
-        run.append(pair.gates[side])
         ring_x = pair.bbox.left + pair.inset if side == 0 else pair.bbox.right - pair.inset
         middle = pair.stripes[1].center().x
-        centre = (ring_x + middle) / 2
-        cas = Mos(top, cascode, centre - cascode.dbbox().width() / 2, y_cascode)
+        centre = snap((ring_x + middle) / 2)
+        cas = Across(top, cascode, centre - cascode_width / 2, y_cascode)
         if not up:
             box(top, NWELL, cas.bbox.left, cas.bbox.bottom, cas.bbox.right, pair.bbox.bottom + 0.3)
         sources, drains = cas.stripes[0::2], cas.stripes[1::2]
-        near = cas.stripes[0].bottom if up else cas.stripes[0].top
-        far = cas.stripes[0].top if up else cas.stripes[0].bottom
-        y_source, y_drain = near + sign * 0.6, far - sign * 0.6
-        strap(top, sources, y_source)
-        strap(top, drains, y_drain)
+        run.append(pair.gates[side])
+        run += cas.gates
+        columns.append(cas.gates)
+
+        # unit drain over to the source rung, drains down the centre to the bus
+        x_source = centre - 2.0 if side == 0 else centre + 2.0
+        rung(top, sources, x_source)
+        rung(top, drains, centre)
         drain = pair.stripes[2 * side]
         y_link = drain.top - 0.45 if up else drain.bottom + 0.45
-        end = sources[0] if side == 0 else sources[-1]
         stripe_via(top, drain, y_link)
-        wire(top, M2, drain.center().x, y_link, drain.center().x, y_source, 0.32)
-        wire(top, M2, drain.center().x, y_source, end.center().x, y_source, 0.32)
+        wire(top, M2, drain.center().x, y_link, x_source, y_link, 0.32)
+        far = sources[-1] if up else sources[0]
+        wire(top, M2, x_source, y_link, x_source, far.center().y, 0.32)
         net = nets[group]
-        x_out = snap(centre)
-        drop(top, x_out, y_drain, bus[net])
-        verticals.append((net, x_out))
+        near = drains[0] if up else drains[-1]
+        drop(top, centre, near.center().y, bus[net])
+        verticals.append((net, centre))
     runs.append(run)
 
-    # gate band from the unit pads to the cascode pads
+    # gate band between the unit pads and the cascodes, each cascode's pad
+    # column down or up to it
     pads = pairs[0].gates[0]
-    cas_pad_y = (y_cascode + 0.3) if up else (y_cascode + cascode_height - 0.3)
-    y0, y1 = (pads.bottom, cas_pad_y) if up else (cas_pad_y, pads.top)
+    y0, y1 = (pads.bottom, y_cascode - 0.05) if up else (y_cascode + cascode_height, pads.top)
     for gates in runs:
-        box(top, M1, gates[0].left, y0, gates[-1].right, y1)
+        box(top, M1, min(g.left for g in gates), y0, max(g.right for g in gates), y1)
+    for column in columns:
+        x0, x1 = min(g.left for g in column), max(g.right for g in column)
+        if up:
+            box(top, M1, x0, y1 - 0.1, x1, column[-1].top)
+        else:
+            box(top, M1, x0, column[0].bottom, x1, y0 + 0.1)
     for position in range(0, len(order), 2):
         if "x" in order[position:position + 2]:
             continue
@@ -538,7 +576,7 @@ def bias():
     # NMOS mirror row over the vss rail. Its buses gq, gp and gn run over the
     # top of its cascodes and the foot of the beta row.
     n_height = device["n_cell"].dbbox().height()
-    y_cascode_top = 1.1 + n_height + 0.3 + device["n_cascode"].dbbox().height()
+    y_cascode_top = 1.1 + n_height + 0.3 + CASCODE_BAND["n"]
     bus_n = {net: snap(y_cascode_top - 0.19 + BUS_PITCH * index) for index, net in enumerate(["gq", "gp", "gn"])}
     n_verticals, _ = mirror_row(top, device, "n", 1.1, NMOS_ORDER, NMOS_NET, "gn", bus_n, True)
 
@@ -553,7 +591,7 @@ def bias():
     # the trim piece and the foot of its cascodes.
     y_p_cascode = res_box.top + 0.5
     bus_p = {net: snap(y_p_cascode - 1.7 + BUS_PITCH * index) for index, net in enumerate(["gq", "idac", "ibuf"])}
-    y_p_cell = y_p_cascode + device["p_cascode"].dbbox().height()
+    y_p_cell = y_p_cascode + CASCODE_BAND["p"]
     p_verticals, p_end = mirror_row(top, device, "p", y_p_cell, PMOS_ORDER, PMOS_NET, "gq", bus_p, False)
     height = y_p_cell + device["p_cell"].dbbox().height() - 0.54 + RAIL
     width = snap(p_end + 1.5)
