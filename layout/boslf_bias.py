@@ -223,7 +223,7 @@ def mirror_row(top, device, kind, y_unit, order, nets, band_net, bus, up):
     verticals = []
     cascode_width, cascode_height = cascode.dbbox().height(), cascode.dbbox().width()
     y_cascode = pairs[0].bbox.top + 0.3 if up else pairs[0].bbox.bottom - cascode_height
-    runs, run, columns = [], [], []
+    runs, run, columns, placed = [], [], [], []
     for position, group in enumerate(order):
         pair = pairs[position // 2]
         side = position % 2
@@ -238,8 +238,7 @@ def mirror_row(top, device, kind, y_unit, order, nets, band_net, bus, up):
         middle = pair.stripes[1].center().x
         centre = snap((ring_x + middle) / 2)
         cas = Across(top, cascode, centre - cascode_width / 2, y_cascode)
-        if not up:
-            box(top, NWELL, cas.bbox.left, cas.bbox.bottom, cas.bbox.right, pair.bbox.bottom + 0.3)
+        placed.append(cas.bbox)
         sources, drains = cas.stripes[0::2], cas.stripes[1::2]
         run.append(pair.gates[side])
         run += cas.gates
@@ -260,6 +259,11 @@ def mirror_row(top, device, kind, y_unit, order, nets, band_net, bus, up):
         drop(top, centre, near.center().y, bus[net])
         verticals.append((net, centre))
     runs.append(run)
+
+    # one well under the PMOS cascodes, whose own wells stand too close to
+    # stay apart
+    if not up:
+        box(top, NWELL, placed[0].left, y_cascode, placed[-1].right, pairs[0].bbox.bottom + 0.3)
 
     # gate band between the unit pads and the cascodes, each cascode's pad
     # column down or up to it
