@@ -22,13 +22,13 @@ DEVICES = {
     "p_dummy":       "sky130_fd_pr__pfet_01v8 w 8 l 8 nf 1 topc 0",
     "p_cascode":     "sky130_fd_pr__pfet_01v8 w 8 l 0.5 nf 5 botc 0 guard 0",
     "sense":         "sky130_fd_pr__nfet_01v8 w 5 l 20 nf 1 botc 0",
-    "sense_cascode": "sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 4 topc 0 guard 0",
+    "sense_cascode": "sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 2 topc 0 guard 0",
     "leak":          "sky130_fd_pr__nfet_01v8 w 2 l 1 nf 1 botc 0",
     "switch":        "sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 botc 0",
     "boost":         "sky130_fd_pr__pfet_01v8 w 10 l 2 nf 10 topc 0",
     "half":          "sky130_fd_pr__pfet_01v8 w 4 l 8 nf 1 topc 0",
-    "half_cascode":  "sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf 4 topc 0",
-    "pull":          "sky130_fd_pr__pfet_01v8 w 3.25 l 1 nf 5 topc 0",
+    "half_cascode":  "sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 2 topc 0",
+    "pull":          "sky130_fd_pr__pfet_01v8 w 8.125 l 1 nf 2 topc 0",
     "kick":          "sky130_fd_pr__pfet_01v8 w 0.42 l 20 nf 1 topc 0",
     "hold":          "sky130_fd_pr__cap_mim_m3_1 w 10 l 10",
 }
@@ -428,7 +428,8 @@ def startup(top, device, x0, y0, y_group, x_group, x_right, bus_n, bus_p, lines)
         drain, source = (0, 1) if index % 2 == 0 else (1, 0)
         stripe = mos.stripes[drain]
         mos.tie_ring(top, [source], below=True)
-        cas = Mos(top, cascode, stripe.center().x - (0.27 if drain == 0 else 3.43), y_cascode)
+        offset = 0.27 if drain == 0 else cascode.dbbox().width() - 0.27
+        cas = Mos(top, cascode, stripe.center().x - offset, y_cascode)
         sources, drains = cas.stripes[0::2], cas.stripes[1::2]
         y_source, y_drain = cas.stripes[0].bottom + 0.6, cas.stripes[0].top - 0.6
         strap(top, sources, y_source)
@@ -522,7 +523,7 @@ def startup(top, device, x0, y0, y_group, x_group, x_right, bus_n, bus_p, lines)
     boost, half, half_cascode, pull, kick = (parts[name] for name in ("boost", "half", "half_cascode", "pull", "kick"))
     boost.tie_ring(top, range(0, 11, 2))
     half.tie_ring(top, [0])
-    pull.tie_ring(top, range(0, 6, 2))
+    pull.tie_ring(top, [0, 2])
     kick.tie_ring(top, [1])
     bar = kick.ring[-1]
     via_at(top, bar.right - 0.5, bar.center().y, LI, M1)
@@ -545,7 +546,7 @@ def startup(top, device, x0, y0, y_group, x_group, x_right, bus_n, bus_p, lines)
     # start-up pull on gp, kick gated by ok into gn
     pull.gate_bar(top)
     strap(top, pull.stripes[1::2], y_strap - 0.3)
-    land("ok", pull.stripes[3].center().x, y_strap - 0.3)
+    land("ok", pull.stripes[1].center().x, y_strap - 0.3)
     x = pull.gates[0].center().x
     via_at(top, x, pull.gates[0].center().y, M1, M2)
     land("gp", x, pull.gates[0].center().y)
