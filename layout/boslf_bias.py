@@ -86,7 +86,7 @@ class Across:
     """A kit transistor turned a quarter to the left, with its stripes running across.
 
     Magic's generators only draw upright fingers. Turned, a wide finger fits
-    the short band under a mirror unit, which halves the finger count.
+    the short band under a mirror unit with about half the fingers.
     """
 
     def __init__(self, parent, device, x, y):
@@ -187,7 +187,6 @@ def mirror_row(top, device, kind, y_unit, order, nets, band_net, bus, up):
     """
     unit, dummy, cascode = device[kind + "_cell"], device[kind + "_dummy"], device[kind + "_cascode"]
     step_dummy, step_unit = pitch(dummy), pitch(unit)
-    sign = 1 if up else -1
 
     # units and end dummies on shared ring bars
     x = X_ROWS
