@@ -65,11 +65,11 @@ SPREAD := tt_typical tt_high tt_low ss_typical ss_high ss_low ff_typical ff_high
 spread: $(addprefix spread-,$(SPREAD))
 
 spread-%: venv
-	signoff sim bench/spread.toml trim --corner $* --at temp=0,27,70 --out build/spread/$*
+	signoff sim bench/spread.toml trim --corner $* --at temp=0,27,70 -j 3 --out build/spread/$*
 
 # Trim steps over 30 fixed-seed mismatch samples at tt, outside CI
 trim-mismatch: venv
-	signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/trim_mismatch
+	signoff sim $(CONFIG) trim --corner tt --samples 30 -j $(JOBS) --out build/trim_mismatch
 
 # Trimmed cutoff over 30 fixed-seed mismatch samples at tt and the crossed extremes
 F3DB_CORNERS := tt slow_low_rc fast_high_rc
@@ -77,7 +77,7 @@ F3DB_CORNERS := tt slow_low_rc fast_high_rc
 f3db-mismatch: venv
 	@failed=0; \
 	for corner in $(F3DB_CORNERS); do \
-	  signoff sim bench/mismatch.toml ac --corner $$corner --samples 30 \
+	  signoff sim bench/mismatch.toml ac --corner $$corner --samples 30 -j $(JOBS) \
 	    --out build/f3db_mismatch/$$corner || failed=$$((failed + 1)); \
 	done; \
 	echo "f3db-mismatch: $$failed corners missed a row or failed"; \

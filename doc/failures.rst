@@ -413,3 +413,44 @@ Each attempt below ran 30 fixed-seed samples of the ``ac`` bench with
    to 9.726 kHz at fast_high_rc, 30 of 30 inside the window at both. This is
    the change taken into the design, with the trim piece kept at L 220 (entry
    13.4). The run on the drawn leaves is recorded in ``doc/crossings.rst``.
+
+15. The whole filter on the drawn leaves
+========================================
+
+15.1 Function bench clocked for its whole run
+   The ``function`` bench clocked the sampler from power-up and ran for
+   4.2 ms, which took 56,233 timepoints and 23 to 39 minutes a corner on the
+   extracted core, bias and buffer. The 2 ns clock edges cost about 17
+   timepoints a microsecond against 2 without them. The sampler's clocks now
+   start at 1.1 ms, 0.1 ms before the first sample that is read, and the run
+   ends at 2.2 ms after exactly one period of 80 samples, which a sine fit
+   with offset takes exactly. At tt it took 20,178 timepoints and 569 s
+   (``signoff sim signoff/boslf.toml function --corner tt``, run beside other
+   jobs), with the same gain of -0.178 dB as the 4.2 ms run.
+
+15.2 Fingers of the bias cascodes
+   The bias's 144 devices were 703 instances on its extraction, most of them
+   W 5 fingers of cascodes that need no matching area. The cascodes are now
+   drawn turned across their bands as W 10 and W 8 fingers (four and five a
+   cell), and the start-up devices with fewer fingers, which leaves 501
+   instances. The first draw left three cascode gates floating, because the
+   gate strip ended at the mirror units' contacts (LVS), and it gave each
+   PMOS cascode its own n-well 0.045 um from the next (nwell.2a). The strip
+   now spans the cascodes and one n-well covers the band. The settling of
+   the bias went from 158, 221 and 112 us to 134, 201 and 90 us at tt, slow
+   and fast (``signoff run signoff/boslf_bias.toml``).
+
+15.3 Trim DAC extraction slow from power-up (open)
+   On the DAC's extraction the bias and DAC alone, powered from zero by a
+   10 us ramp, had reached 0.3 us after 150 s, against 26 timepoints with
+   the DAC's schematic. Deleting the 195 couplings of the vbp track into the
+   unit strings' midpoints cured that run, so vbp was lifted to metal4 over
+   the tap channels with vss strips on metal2 and metal3 under it, and the
+   midpoints were left bare. That run now takes 26 timepoints. On a 1 ms
+   ramp the extraction still stalls, both in the ``startup`` bench (not done
+   after 30 minutes at tt) and in the bias and DAC pair alone, which creeps
+   from about 71 us on (0.13 V of supply) at about 10 ns a second, against
+   1,390 timepoints and 33 s with the schematic. It stalls the same way with
+   every extracted capacitor deleted, and with Gear integration, KLU, trtol
+   of 20, reltol of 1e-3 or xmu of 0.3, so the couplings were not the cause
+   of this part.
