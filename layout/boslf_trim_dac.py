@@ -14,11 +14,16 @@ TAP, PSDM, NSDM, LICON, MCON = (65, 44), (94, 20), (93, 44), (66, 44), (67, 44)
 # that they abut in long rows; tap strips between the rows tie the substrate.
 # A short dummy finger ends each row: the end units then see the same poly
 # pitch and diffusion as the inner ones, which is all their matching needs.
+# Each unit of a string is its own finger, and the midpoints are joined in li
+# across a diffusion break. A shared stripe would give a midpoint half the
+# junction of the schematic, and those floating nodes then stall a transient
+# from zero on a slow supply ramp.
 
 ARRAY = "sky130_fd_pr__nfet_01v8 guard 0 botc 0"
 DEVICES = {
     "dummy":         f"{ARRAY} w 5 l 0.5 nf 1",
     "string":        f"{ARRAY} w 5 l 20 nf 2",
+    "unit":          f"{ARRAY} w 5 l 20 nf 1",
     "extra":         f"{ARRAY} w 5 l 20 nf 5",
     "cascode":       f"{ARRAY} w 5 l 0.5 nf 4",
     "cascode_half":  f"{ARRAY} w 5 l 0.5 nf 2",
@@ -65,7 +70,7 @@ TRACK_PITCH = 0.6
 # M2 tracks over a row, from its channel side, and M3 buses beside the array.
 # The extra strings of bits 2 and 3 span several rows, so their top nodes ye2
 # and ye3 are bused too.
-CELL_TRACK = {"local": 0, "iin": 1, "d0": 2, "d1": 3, "d2": 4, "d3": 5}
+CELL_TRACK = {"local": 0, "iin": 1, "d0": 2, "d1": 3, "d2": 4, "d3": 5, "local_output": 4}
 STRING_TRACK = {"local": 1, "ye2": 1, "ye3": 1, "e0": 2, "e1": 3, "e2": 4, "e3": 5}
 BUSES = ["vbp", "iin", "d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3", "ye2", "ye3"]
 
@@ -126,22 +131,51 @@ def stripe_via(cell, x, y):
     box(cell, M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
-def bare_midpoints(device):
-    """Takes the metal1 and its contacts off the inner stripes of the unit strings.
+BARE = {"unit_first": [1], "unit_bare": [0, 1], "unit_last": [0], "cascode_output": [0, 1, 2, 3, 4]}
 
-    Those nodes never leave the diffusion, and bare li keeps them out of reach
-    of the vbp lines, whose coupling into them stalls a transient from zero.
+
+def bare_stripes(cell, picks):
+    """Takes the metal1 and its contacts off the chosen source/drain stripes of a device."""
+    stripes = sorted(_boxes(cell, M1, _is_stripe), key=lambda b: b.left)
+    chosen = [stripes[index] for index in picks]
+    for layer in (M1, MCON):
+        index = cell.layout().find_layer(*layer)
+        doomed = [shape for shape in cell.shapes(index).each()
+                  if any(stripe.contains(shape.dbbox().center()) for stripe in chosen)]
+        for shape in doomed:
+            cell.shapes(index).erase(shape)
+
+
+def short_contacts(cell, picks, low, high):
+    """Keeps the li and contacts of the chosen stripes between heights low and high only."""
+    stripes = sorted(_boxes(cell, M1, _is_stripe), key=lambda b: b.left)
+    columns = [(stripes[index].left - 0.1, stripes[index].right + 0.1) for index in picks]
+    index_li, index_licon = cell.layout().find_layer(*LI), cell.layout().find_layer(*LICON)
+    for shape in list(cell.shapes(index_licon).each()):
+        b = shape.dbbox()
+        if any(a <= b.center().x <= c for a, c in columns) and not low <= b.center().y <= high:
+            cell.shapes(index_licon).erase(shape)
+    for shape in list(cell.shapes(index_li).each()):
+        b = shape.dbbox()
+        if any(a <= b.center().x <= c for a, c in columns) and b.height() > 1.0:
+            shape.box = db.DBox(b.left, max(b.bottom, low - 0.2), b.right, min(b.top, high + 0.2))
+
+
+def bare_midpoints(device):
+    """Leaves the string midpoints and the output cells' cascodes in bare li.
+
+    The midpoints never leave the diffusion, and the cascode sources meet
+    their track. vbp keeps its contacts at the stripe's channel end only,
+    under its via stack. vbp moves at power-up, and its coupling along the
+    stripes into the floating cascode sources (about 2 fF a cell with metal1,
+    0.3 fF without it and with the short contacts) stalls a transient from zero.
     Called once every row has read its stripes.
     """
-    for key in ("string", "extra"):
-        cell = device[key]
-        stripes = sorted(_boxes(cell, M1, _is_stripe), key=lambda b: b.left)[1:-1]
-        for layer in (M1, MCON):
-            index = cell.layout().find_layer(*layer)
-            doomed = [shape for shape in cell.shapes(index).each()
-                      if any(stripe.contains(shape.dbbox().center()) for stripe in stripes)]
-            for shape in doomed:
-                cell.shapes(index).erase(shape)
+    output = device["cascode_output"]
+    end = min(b.bottom for b in _boxes(output, M1, _is_stripe))
+    short_contacts(output, [1, 3], end, end + 0.5)
+    for key, picks in BARE.items():
+        bare_stripes(device[key], picks)
 
 
 def own_names(layout, device):
@@ -160,23 +194,31 @@ def cell_row(row):
         kind = group(row, column)
         x = f"x{row}_{column}"
         if kind == "half":
-            return items + [("string", ["vss", None, x], "iin"), ("cascode_half", [x, "vbp", x], "iin"),
-                            ("dummy_string", ["vss"] * 3, "vss"), ("dummy", ["vss"] * 2, "vss")]
+            return items + string("vss", x) + [("cascode_half", [x, "vbp", x], "iin"),
+                                               ("dummy_string", ["vss"] * 3, "vss"), ("dummy", ["vss"] * 2, "vss")]
         drain = DRAIN[kind]
-        items += [("string", ["vss", None, x], "iin"), ("cascode", [x, drain, x, drain, x], "iin"),
-                  ("string", [x, None, "vss"], "iin")]
+        if drain == "vbp":
+            items += string("vss", x, bare_last=True) + [("cascode_output", [x, drain, x, drain, x], "iin")]
+            items += string(x, "vss", bare_first=True)
+        else:
+            items += string("vss", x) + [("cascode", [x, drain, x, drain, x], "iin")] + string(x, "vss")
     return items + [("dummy", ["vss"] * 2, "vss")]
 
 
+def string(first, last, units=2, bare_first=False, bare_last=False):
+    """Units in series, each its own finger, the midpoints left unnamed."""
+    items = [("unit_bare" if bare_first else "unit_first", [first, None], "iin")]
+    items += [("unit_bare", [None, None], "iin")] * (units - 2)
+    return items + [("unit_bare" if bare_last else "unit_last", [None, last], "iin")]
+
+
 def string_row(bit):
-    inner = [None] * 4
     ye, steered = f"ye{bit[1]}", f"e{bit[1]}"
     if bit == "b0":
-        middle = [("extra", ["vss"] + inner + [ye], "iin"), ("extra_single", [ye, steered], "iin"),
-                  ("dummy_extra", ["vss"] * 6, "vss")]
+        middle = string("vss", ye, 5) + [("extra_single", [ye, steered], "iin"),
+                                         ("dummy_extra", ["vss"] * 6, "vss")]
     else:
-        middle = [("extra", ["vss"] + inner + [ye], "iin"), ("extra_cascode", [ye, steered, ye], "iin"),
-                  ("extra", [ye] + inner + ["vss"], "iin")]
+        middle = string("vss", ye, 5) + [("extra_cascode", [ye, steered, ye], "iin")] + string(ye, "vss", 5)
     return [("dummy", ["vss"] * 2, "vss")] + middle + [("dummy", ["vss"] * 2, "vss")]
 
 
@@ -203,6 +245,7 @@ class Row:
     def __init__(self, top, device, items, x, edge, down):
         self.down, self.edge = down, edge
         self.stripes, self.pads = [], []
+        covered = set()
         previous = None
         for key, nets, gate in items:
             if previous is not None and not abuts(device, previous, (key, nets)):
@@ -210,10 +253,19 @@ class Row:
             part = Part(top, device[key], x, edge, down)
             self.stripes += list(zip(part.stripes, nets))
             self.pads += [(p, gate) for p in part.pads]
+            covered |= {round(b.center().x, 3) for index, b in enumerate(part.stripes)
+                        if index not in BARE.get(key, [])}
             x = part.stripes[-1].center().x
             previous = (key, nets)
         self.pads.sort(key=lambda item: item[0].left)
         self.far = edge + UNIT_W if down else edge - UNIT_W
+        self.bare = {round(b.center().x, 3) for b, _ in self.stripes} - covered
+
+        # midpoints joined across their diffusion breaks
+        for (left, net), (right, other) in zip(self.stripes, self.stripes[1:]):
+            if net is None and other is None and right.center().x - left.center().x < 1.0:
+                middle = left.center().y
+                box(top, LI, left.center().x - 0.085, middle - 0.25, right.center().x + 0.085, middle + 0.25)
 
         # one implant over the whole row fills the notches at its breaks
         left, right = self.stripes[0][0].left - 0.155, self.stripes[-1][0].right + 0.155
@@ -278,12 +330,17 @@ def tracks(top, row, index_of, bus_x):
     for stripe, net in row.stripes:
         if net not in (None, "vss", "vbp"):
             nets.setdefault(net, []).append(stripe.center().x)
+
+    # cascode sources kept clear of the vbp via stacks at the channel end
+    output = any(net == "vbp" for _, net in row.stripes) and "local_output" in index_of
     ends = []
     for net, xs in nets.items():
         local = net not in bus_x
-        y = row.track_y(index_of["local" if local else net])
-        for x in xs:
+        y = row.track_y(index_of[("local_output" if output else "local") if local else net])
+        for x in sorted(set(xs)):
             stripe_via(top, x, y)
+            if round(x, 3) in row.bare:
+                pad(top, MCON, x, y, 0.17)
         right = max(xs) if local else bus_x[net]
         box(top, M2, min(xs) - 0.13, y - 0.16, right + 0.13, y + 0.16)
         if not local:
@@ -306,6 +363,7 @@ def vbp_drains(top, row):
     y_via = row.far - sign * 0.18
     for x in xs:
         box(top, M1, x - 0.13, y_via - 0.16, x + 0.13, y_via + 0.16)
+        pad(top, MCON, x, y_via, 0.17)
         via(top, x, y_via, M1, M4)
         wire(top, M4, x, y_via, x, y_line, 0.3)
     return y_line, xs
@@ -454,9 +512,11 @@ def output_diode(layout, device):
 def trim_dac():
     layout, device = generate_devices(DEVICES, "boslf_trim_dac_devices")
     own_names(layout, device)
-    for key in ("string", "extra"):
-        device[f"dummy_{key}"] = device[key].dup()
-        device[f"dummy_{key}"].name = f"boslf_trim_dac_dummy_{key}"
+    copies = {"dummy_string": "string", "dummy_extra": "extra", "unit_first": "unit", "unit_bare": "unit",
+              "unit_last": "unit", "cascode_output": "cascode"}
+    for key, original in copies.items():
+        device[key] = device[original].dup()
+        device[key].name = f"boslf_trim_dac_{key}"
     top = layout.create_cell("boslf_trim_dac")
 
     # rows from the bottom: fixed, strings, bits, strings, fixed
