@@ -363,7 +363,8 @@ def vbp_drains(top, row):
     y_via = row.far - sign * 0.18
     for x in xs:
         box(top, M1, x - 0.13, y_via - 0.16, x + 0.13, y_via + 0.16)
-        pad(top, MCON, x, y_via, 0.17)
+        if round(x, 3) in row.bare:
+            pad(top, MCON, x, y_via, 0.17)
         via(top, x, y_via, M1, M4)
         wire(top, M4, x, y_via, x, y_line, 0.3)
     return y_line, xs
