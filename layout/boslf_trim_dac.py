@@ -131,7 +131,12 @@ def stripe_via(cell, x, y):
     box(cell, M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
-BARE = {"unit_first": [1], "unit_bare": [0, 1], "unit_last": [0], "cascode_output": [0, 1, 2, 3, 4]}
+CASCODES = {f"cascode_{net}": ("cascode", [1, 3], CELL_TRACK, net) for net in ("vbp", "iin", "d0", "d1", "d2", "d3")}
+CASCODES.update({f"extra_cascode_e{bit}": ("extra_cascode", [1], STRING_TRACK, f"e{bit}") for bit in (1, 2, 3)})
+CASCODES["extra_single_e0"] = ("extra_single", [1], STRING_TRACK, "e0")
+BARE = {"unit_first": [1], "unit_bare": [0, 1], "unit_last": [0]}
+BARE.update({key: [0, 1, 2, 3, 4][:{"cascode": 5, "extra_cascode": 3, "extra_single": 2}[original]]
+             for key, (original, _, _, _) in CASCODES.items()})
 
 
 def bare_stripes(cell, picks):
@@ -162,18 +167,24 @@ def short_contacts(cell, picks, low, high):
 
 
 def bare_midpoints(device):
-    """Leaves the string midpoints and the output cells' cascodes in bare li.
+    """Leaves the string midpoints and the cascodes in bare li.
 
     The midpoints never leave the diffusion, and the cascode sources meet
-    their track. vbp keeps its contacts at the stripe's channel end only,
-    under its via stack. vbp moves at power-up, and its coupling along the
-    stripes into the floating cascode sources (about 2 fF a cell with metal1,
-    0.3 fF without it and with the short contacts) stalls a transient from zero.
+    their track. A cascode drain keeps its contacts only under its own via,
+    at the channel end for vbp and at the track for the other nets. The
+    drains reach vbp at power-up, and their coupling along the stripes into
+    the floating cascode sources (about 2 fF a cell with metal1, 0.3 fF
+    without it and with the short contacts) stalls a transient from zero.
     Called once every row has read its stripes.
     """
-    output = device["cascode_output"]
-    end = min(b.bottom for b in _boxes(output, M1, _is_stripe))
-    short_contacts(output, [1, 3], end, end + 0.5)
+    for key, (_, drains, index_of, net) in CASCODES.items():
+        top = max(b.top for b in _boxes(device[key], M1, _is_stripe))
+        if net == "vbp":
+            low, high = top - UNIT_W, top - UNIT_W + 0.5
+        else:
+            y = top - UNIT_W + 0.7 + TRACK_PITCH * index_of[net]
+            low, high = y - 0.25, y + 0.25
+        short_contacts(device[key], drains, low, high)
     for key, picks in BARE.items():
         bare_stripes(device[key], picks)
 
@@ -197,11 +208,8 @@ def cell_row(row):
             return items + string("vss", x) + [("cascode_half", [x, "vbp", x], "iin"),
                                                ("dummy_string", ["vss"] * 3, "vss"), ("dummy", ["vss"] * 2, "vss")]
         drain = DRAIN[kind]
-        if drain == "vbp":
-            items += string("vss", x, bare_last=True) + [("cascode_output", [x, drain, x, drain, x], "iin")]
-            items += string(x, "vss", bare_first=True)
-        else:
-            items += string("vss", x) + [("cascode", [x, drain, x, drain, x], "iin")] + string(x, "vss")
+        items += string("vss", x, bare_last=True) + [(f"cascode_{drain}", [x, drain, x, drain, x], "iin")]
+        items += string(x, "vss", bare_first=True)
     return items + [("dummy", ["vss"] * 2, "vss")]
 
 
@@ -215,10 +223,11 @@ def string(first, last, units=2, bare_first=False, bare_last=False):
 def string_row(bit):
     ye, steered = f"ye{bit[1]}", f"e{bit[1]}"
     if bit == "b0":
-        middle = string("vss", ye, 5) + [("extra_single", [ye, steered], "iin"),
-                                         ("dummy_extra", ["vss"] * 6, "vss")]
+        middle = string("vss", ye, 5, bare_last=True) + [(f"extra_single_{steered}", [ye, steered], "iin"),
+                                                         ("dummy_extra", ["vss"] * 6, "vss")]
     else:
-        middle = string("vss", ye, 5) + [("extra_cascode", [ye, steered, ye], "iin")] + string(ye, "vss", 5)
+        middle = string("vss", ye, 5, bare_last=True) + [(f"extra_cascode_{steered}", [ye, steered, ye], "iin")]
+        middle += string(ye, "vss", 5, bare_first=True)
     return [("dummy", ["vss"] * 2, "vss")] + middle + [("dummy", ["vss"] * 2, "vss")]
 
 
@@ -514,7 +523,8 @@ def trim_dac():
     layout, device = generate_devices(DEVICES, "boslf_trim_dac_devices")
     own_names(layout, device)
     copies = {"dummy_string": "string", "dummy_extra": "extra", "unit_first": "unit", "unit_bare": "unit",
-              "unit_last": "unit", "cascode_output": "cascode"}
+              "unit_last": "unit"}
+    copies.update({key: original for key, (original, _, _, _) in CASCODES.items()})
     for key, original in copies.items():
         device[key] = device[original].dup()
         device[key].name = f"boslf_trim_dac_{key}"
