@@ -13,6 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CROSSINGS        := slow_hot fast_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_high fast_high_rc_low
 CROSSING_BENCHES := ac trim noise thd supply startup stability buffer range ota bias dac
+CROSSING_JOBS    := 2
 
 .PHONY: all venv synthesis model sim crossings spread trim-mismatch f3db-mismatch model-records datasheet layout layout-png logic flow test pytest signoff clean
 
@@ -47,19 +48,20 @@ sim: venv layout model
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 
-# Corners crossed against the sign-off ones, outside CI (make -k -j4 crossings)
+# Corners crossed against the sign-off ones, outside CI (make -k -j3 crossings)
+# Each run takes two cores, and mismatch is left to the targets below.
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%: venv
 	@failed=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim bench/crossings.toml $$bench --corner $* \
+	  signoff sim bench/crossings.toml $$bench --corner $* --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/crossings/$*.$$bench || failed=$$((failed + 1)); \
 	done; \
 	echo "crossing $*: $$failed bench runs missed a row or failed"; \
 	test $$failed -eq 0
 
-# Untrimmed cutoff and its drift over every process and R/C combination (make -j4 spread)
+# Untrimmed cutoff and its drift over every process and R/C combination (make -j2 spread)
 SPREAD := tt_typical tt_high tt_low ss_typical ss_high ss_low ff_typical ff_high ff_low
 
 spread: $(addprefix spread-,$(SPREAD))

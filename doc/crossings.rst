@@ -30,79 +30,53 @@ untrimmed cutoff at code 8 and 27 C is given below in kHz.
      - R and C high
      - R and C low
    * - tt
-     - 9.992
-     - 7.831
-     - 13.225
+     - 9.952
+     - 7.803
+     - 13.171
    * - ss
-     - 10.141
-     - 7.950
-     - 13.424
+     - 10.097
+     - 7.917
+     - 13.362
    * - ff
-     - 9.842
-     - 7.715
-     - 13.026
+     - 9.808
+     - 7.690
+     - 12.977
 
-The whole spread at 27 C is 13.424/7.715 = 1.740, from ss with low R and C to
-ff with high R and C. It splits as follows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cause
-     - Share
-     - Run
-   * - R and C sections of the kit, at tt
-     - 1.689 (13.225/7.831)
-     - ``make spread``
-   * - Process sections, with the kit's own -1.6% and +1.6% shift of
-       res_high_po in ss and ff
-     - 1.030 (10.141/9.842)
-     - ``make spread``
-   * - Temperature, 0 C to 70 C, code held
-     - -0.11% to -0.97% against 27 C
-     - ``make spread``
-   * - Supply, 1.62 V and 1.98 V at tt
-     - -0.36% and +0.32%
-     - ``trim`` bench at tt, ``--at vdd=1.62,1.98``
-   * - Supply at code 0, ss with low R and C
-     - +1.04% from 1.62 V to 1.98 V
-     - ``make crossings``, slow_low_rc against slow_low_rc_high
-   * - Mismatch, untrimmed, 1 sigma at tt
-     - 0.87%
-     - ``make trim-mismatch``
+The whole spread at 27 C is 13.362/7.690 = 1.738, from ss with low R and C to
+ff with high R and C. The R and C sections give 1.688 at tt (13.171/7.803) and
+the process sections 1.029 (10.097/9.808), which holds the kit's own -1.6%
+and +1.6% shift of res_high_po in ss and ff.
 
 The cutoff's temperature drift with the code held is given below in percent
-against 27 C, for 0 C and 70 C (``make spread``).
+against 27 C, for 0 C and 70 C, with the code chosen at 27 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Process
-     - Typical (code 8)
+     - Typical
      - High R and C (code 15)
      - Low R and C (code 0)
    * - tt
-     - -0.40, -0.61
-     - -0.40, -0.49
-     - -0.11, -0.97
+     - -0.66, -0.30 (code 8)
+     - -0.61, -0.28
+     - -0.43, -0.57
    * - ss
-     - -0.38, -0.58
-     - -0.41, -0.50
-     - -0.09, -0.94
+     - -0.63, -0.28 (code 8)
+     - -0.59, -0.28
+     - -0.40, -0.55
    * - ff
-     - -0.40, -0.59
-     - -0.43, -0.51
-     - -0.11, -0.95
+     - -0.67, -0.27 (code 9)
+     - -0.61, -0.29
+     - -0.44, -0.56
 
-The drift was +0.9% and -2.1% in the first circuit. The bias pair now runs at
-W/L 260/1 and 100 nA, deep in weak inversion, so x = gm R/2 rises from 0.814 at
-0 C to 0.869 at 70 C (``ota`` bench at tt, ``--at temp=0,27,70``) and offsets
-most of the resistor's 3.7%. The drift still misses the 0.5% aimed for. The
-cutoff sags towards both ends of the range, and at code 0 it falls 1.06% more
-in Gm from 27 C to 70 C than at code 8 (``ota`` bench, gm_eff_code0_us),
-because the compensation that x gives depends on the tail current. One pair
-density cannot balance codes 0, 8 and 15 together, and the three attempts are
-recorded in ``doc/failures.rst`` (8.1, 8.2 and 8.7).
+The drift was +0.9% and -2.1% in the first circuit and -0.11% to -0.97% on
+the design before the bias, trim DAC and buffer were drawn. The bias pair
+runs at W/L 260/1 and 100 nA, deep in weak inversion, so x = gm R/2 rises
+with temperature and offsets most of the resistor's 3.7%. The cutoff sags
+towards both ends of the range, by up to 0.67% at 0 C and code 8 or 9 and
+0.57% at 70 C and code 0, which still misses the 0.5% aimed for. The three
+attempts are recorded in ``doc/failures.rst`` (8.1, 8.2 and 8.7).
 
 2. Trim window
 ==============

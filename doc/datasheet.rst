@@ -648,10 +648,11 @@ their areas are listed below (``signoff run`` of each configuration).
      - 119,440
    * - ``boslf_trim_dac``
      - one array of 29 rows of three cells, every bit point-symmetric about
-       the centre cell, extra strings beside their bit, dummy ring; output
-       diode drawn as the OTA tail
+       the centre cell, extra strings beside their bit, one short dummy
+       finger at each row end, the outer fixed rows standing as the bit
+       rows' dummies; output diode drawn as the OTA tail
      - largest step of the tail current between codes
-     - 81,608
+     - 67,731
    * - ``boslf_bias``
      - the nine pair units in one row K K K K A K K K K with end dummies,
        R_b in the OTA legs' 100 kOhm unit with dummy strips, each mirror
@@ -666,14 +667,16 @@ their areas are listed below (``signoff run`` of each configuration).
      - 5,768
 
 ``layout/boslf.py`` places the four leaves, joins them with straight wires on
-fixed tracks, and draws a supply ring of metal4 and metal5 (vss outside, vdd
-inside). The core sits beside the trim DAC with the bias above the DAC and the
-buffer above the capacitor array, next to ``out``. The trim pins leave at the
-bottom edge, away from the capacitor array, and ``in`` at the top. Magic
-writes the LEF abstract. The macro is 828.5 um x 352.3 um, 291,894 um2 against
-the 250,000 um2 aimed for, which it misses, mostly because the trim DAC came
-out at 0.082 mm2 against the 0.055 mm2 estimated. Its flat extraction is
-signed off on the cutoff after trim (``signoff run signoff/boslf_macro.toml``).
+fixed tracks, and draws a supply ring of metal4 and metal5, 2 um wide (vss
+outside, vdd inside). The trim DAC, turned a quarter, sits under the buffer in
+the left column, the core beside it with its capacitor array at the right,
+and the bias along the top edge over the core. The trim pins leave at the
+bottom edge under the DAC, ``out`` at the left edge and ``in`` at the top.
+Magic writes the LEF abstract, in which ``vdd`` and ``vss`` are the supply
+pins (``USE POWER`` and ``USE GROUND``), ``in`` and ``t0`` to ``t3`` inputs and
+``out`` the output. The macro is 693.6 um x 357.1 um, 247,712 um2 against the
+250,000 um2 aimed for. Its flat extraction is signed off on the cutoff after
+trim (``signoff run signoff/boslf_macro.toml``).
 
 .. figure:: boslf_layout.png
 

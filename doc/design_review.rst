@@ -365,3 +365,52 @@ worked the cases by hand.
        five-port wrapper around the drawn cell, as the reviewer proposed,
        would need the same rewrite one level down, so it was not taken.
      - ``tests/test_decks.py`` in ``make test``.
+
+7. Filtered sink line of the buffer
+===================================
+
+The buffer's sink gate was to be filtered far below the band, with a
+pseudo-resistor, a bypass in an isolated p-well that holds the filter shorted
+while the bias starts, and a timer that releases it. That change was reviewed
+before it was built by one reviewer who got only the specification and the
+changed plan, and who checked the cases with small ngspice decks of its own
+(an ideal bias of 25 nA a unit switched on above 1.0 V). The change was
+built and signed off on its own extraction but not taken into the design,
+because its DC sweeps ran too slowly for CI (``doc/failures.rst`` 4.1 c), so
+the runs below are those of that build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A supply dip from 1.8 V to 0.9 V for 100 us at tt. The falling
+       supply drives the bypass gate to -0.49 V, and on the re-ramp the
+       supply step lifts it only to 0.89 V, so the bypass half-conducts
+       while the bias is still low and pulls the filtered node to 0.480 V.
+       It then recovers only through a reverse-saturated junction (about
+       1e-14 A, 3.7 mV a second), so for about 5 s the sink current is 37%
+       low and the output 15 mV low.
+     - major
+     - The bypass is armed by the bias, not by a supply edge. A timer
+       capacitor to vss charges from the source reference once the bias
+       runs, a leak of 1 pA or less empties it when the bias stops, and a
+       trigger with hysteresis drives the bypass fully on or fully off.
+     - A block bench of the dips on the schematic at tt: with a dip to half
+       the supply the bypass stayed off and the filtered node ended 0.12 mV
+       from the reference; with a dip to 0 V the bypass re-armed and
+       released 402.5 us after the re-ramp, 0.12 mV from the reference.
+       The slow and fast corners were not run.
+   * - The pseudo-resistor's channel carries 1.6e-18 A at V_SG = 0.1 V at
+       tt, so its DC path is the p+ drain to n-well junction, 3e12 to
+       4e12 Ohm, and the corner is 0.015 Hz to 0.02 Hz, not 0.1 Hz to
+       0.4 Hz. ngspice's default gmin of 1e-12 S is four times that
+       conductance, so a bench shows a faster filter than the device.
+     - minor
+     - The netlist names the junction as the DC path. The dip bench runs
+       with gmin of 1e-15 S.
+     - The dip bench above. The filter's own noise in band was about
+       1.3 uV (reviewer's deck).

@@ -104,13 +104,45 @@ stand.
 ========
 
 4.1 Bias noise through the buffer (open)
-   The output noise at tt is 99 uV, of which 70 uV is bias-core noise. The
-   buffer's follower current is mirrored from the bias, so the relative noise
-   of the bias current reaches the output as n UT times that noise through
-   the follower's V_SG. The binding 150 uV limit is met at every corner, and
-   the 100 uV stretch row is missed at fast (104 uV). A larger bias-core
-   current, or a low-pass on the buffer's reference gate that still settles
-   within the start-up limit, is the next step.
+   The buffer's follower current is mirrored from the bias, so the relative
+   noise of the bias current reaches the output as n UT times that noise
+   through the follower's V_SG. On the extracted core, bias and buffer the
+   output noise is 84.0, 80.2 and 88.9 uV at tt, slow and fast, of which the
+   bias gives 36.1, 35.7 and 35.9 uV and the buffer 33.3, 33.5 and 32.3 uV
+   (``noise`` bench). Most of the buffer's share is the noise of its own
+   reference diodes on the same gate (20.4 uV each at tt), so about 46 uV of
+   white noise sits on the gate of the follower's sink. The limit of 150 uV
+   and the stretch row of 100 uV are met, and 80 uV at every corner is aimed
+   for. Three attempts filtered that gate, on the schematic of the buffer
+   first.
+
+   a. An NMOS pseudo-resistor (three W 1 L 20 in series) and 1 pF of MIM,
+      corner 1.2 kHz to 1.4 kHz, read 84.1 uV at tt, bias 14.2 uV and buffer
+      47.3 uV. The filter's own kT/C noise over 2.7 pF (about 39 uV) falls in
+      the band, so the corner must lie far below 10 Hz.
+   b. A corner far below 10 Hz leaves the sink current tens of milliseconds
+      to come up after power-up, against 1 ms allowed, so the filter needs a
+      bypass while the bias starts. A PMOS bypass cannot be driven, since the
+      nodes sit at 0.41 V to 0.51 V. An NMOS bypass in the substrate leaks
+      through its junction on the filtered node and held it 0.22 V below the
+      reference.
+   c. A PMOS pseudo-resistor (W 1.5 L 20, its n-well on the reference, so
+      that its junctions sit at zero bias) with 1 pF, an NMOS bypass of
+      W 0.42 L 0.15 in an isolated p-well tied to the reference, and a timer
+      armed by the bias (2 nA from the source reference into 0.8 pF, a leak
+      that re-arms it, and a six-transistor Schmitt trigger). This change was
+      reviewed before it was built (``doc/design_review.rst`` section 7),
+      drawn, and signed off on its own extraction. On the extracted leaves it
+      read 70.3, 65.9 and 76.6 uV at tt, slow and fast, with the bias at 4.2,
+      4.4 and 3.9 uV and the buffer at 17.0, 17.1 and 16.6 uV, and start-up,
+      stability, THD and supply were unchanged. Every point of a DC sweep then
+      needed gmin stepping, however: the ``buffer`` bench took 8 minutes at
+      tt and 25 minutes at slow, and the ``range`` bench at slow had not
+      finished after 25 minutes, which would put CI well past its
+      30 minutes. The trigger's stacked devices leave their middle nodes held
+      only by off devices once the timer rests at vdd, which is the likely
+      cause and was not confirmed. The change was not taken into the design.
+      A trigger of two plain inverters, with no such node, is the next step.
 
 4.2 Shot noise of the buffer reference
    The buffer alone gives 33 uV against the 20 uV of the plan, because the
@@ -205,7 +237,7 @@ stand.
    (-2.9% at 70 C). The slope rises with deeper weak inversion instead, and
    the pair is now W/L 260/1 at 100 nA.
 
-8.2 Curvature left after sizing (open)
+8.2 Curvature left after sizing
    The cutoff now peaks near 37 C and sags about 0.9% towards both ends, so
    sizing balances it to -0.56% at worst (code 8 at 0 C and code 0 at 70 C)
    against the 0.5% aimed for. The OTA pair's gm/I falls faster above 27 C
@@ -213,6 +245,7 @@ stand.
    current added to the DAC's input reached 0.42%, but it is a current of
    11 pA to 0.64 nA that moves by -22% and +29% at ss and ff, at the level of
    junction leakage, and it was not taken.
+   The drift of the drawn design is given in 8.7, which stays open.
 
 8.3 False curvature fix from leakage
    A long, wide K side (L 4, W 640 to 800) seemed to halve the curvature. The
@@ -237,13 +270,16 @@ stand.
 
 8.7 Drift with the drawn pair and the three-way DAC (open)
    With the input pair written as its twenty drawn fingers of W 5 and the
-   DAC's new law, the same bias pair reads -0.11% to -0.97% over 0 C to 70 C
-   (``make spread``). Code 0 loses 1.06% of Gm from 27 C to 70 C against
+   DAC's new law, the same bias pair read -0.11% to -0.97% over 0 C to 70 C
+   (``make spread``). Code 0 lost 1.06% of Gm from 27 C to 70 C against
    0.62% at code 8 and 0.46% at code 15 (``ota`` bench at tt), so the
    compensation through x depends on the tail current, and one pair density
-   balances at best near 0.6% over the codes. The crossings and sign-off
-   corners still trim inside the window with 0.9% to spare. Attempts 8.1, 8.2
-   and this one are the three recorded for the 0.5% aimed for.
+   balances at best near 0.6% over the codes. On the drawn leaves of this
+   release, with the tails and the DAC diode at 512 um2, ``make spread``
+   reads -0.27% to -0.67%, worst at 0 C and code 8 or 9 (``doc/crossings.rst``
+   section 1). The crossings and sign-off corners still trim inside the
+   window. Attempts 8.1, 8.2 and this one are the three recorded for the
+   0.5% aimed for.
 
 9. Trim DAC, second pass
 ========================
@@ -445,12 +481,30 @@ Each attempt below ran 30 fixed-seed samples of the ``ac`` bench with
    10 us ramp, had reached 0.3 us after 150 s, against 26 timepoints with
    the DAC's schematic. Deleting the 195 couplings of the vbp track into the
    unit strings' midpoints cured that run, so vbp was lifted to metal4 over
-   the tap channels with vss strips on metal2 and metal3 under it, and the
-   midpoints were left bare. That run now takes 26 timepoints. On a 1 ms
-   ramp the extraction still stalls, both in the ``startup`` bench (not done
-   after 30 minutes at tt) and in the bias and DAC pair alone, which creeps
-   from about 71 us on (0.13 V of supply) at about 10 ns a second, against
-   1,390 timepoints and 33 s with the schematic. It stalls the same way with
-   every extracted capacitor deleted, and with Gear integration, KLU, trtol
-   of 20, reltol of 1e-3 or xmu of 0.3, so the couplings were not the cause
-   of this part.
+   the tap channels with vss strips on metal2 and metal3 under it. That run
+   then took 26 timepoints, but on a 1 ms ramp the extraction still stalled,
+   both in the ``startup`` bench (not done after 30 minutes at tt) and in
+   the bias and DAC pair alone, which crept from about 71 us on (0.13 V of
+   supply) at about 10 ns a second, against 1,390 timepoints and 33 s with
+   the schematic. It stalled the same way with every extracted capacitor
+   deleted, and with Gear integration, KLU, trtol of 20, reltol of 1e-3 or
+   xmu of 0.3.
+
+   Bisection on the pair (each run cut off after a fixed number of
+   timepoints) found two causes, and the run went through only with both
+   removed. The two units of a string shared one diffusion stripe, so each
+   floating midpoint had half the schematic's junction (ad 0.725 against
+   1.45), and inside each cascode the vbp stripes sat beside the source
+   stripes, about 2.1 fF into a node that floats at power-up. Without
+   capacitors the pair stalled at about 320 us, and with the schematic's
+   midpoint junctions it finished in 1,441 timepoints. Every string unit is
+   now its own finger, the midpoints are joined in li across a diffusion
+   break (ad 1.45), and every cascode is drawn in bare li with its drain
+   contacted only under its own track, which takes each source-to-vbp
+   coupling from 2.1 fF to about 0.3 fF. The pair now powers up on a 1 ms
+   ramp in 1,418 timepoints and 47 s, and the ``startup`` bench with the
+   DAC extracted settles in 417.4 us and 189.3 us at tt and 570.8 us and
+   409.0 us at slow (1 us and 1 ms ramps). At fast the 1 ms ramp had not
+   finished after 26 minutes, against about 3 minutes with the DAC's
+   schematic, and the cause is not found, so the filter's benches still
+   simulate the DAC's schematic.

@@ -99,7 +99,7 @@ Each drawn leaf and the macro are signed off on their own extractions, with zero
 | `signoff/boslf_buffer.toml` | smallest gain over v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9985 | 0.9986 | 0.9985 | | 5,768 |
 | `signoff/boslf_macro.toml` | -3 dB frequency after trim, whole macro extracted | 9.5 to 10.5 | 9.957 | 9.820 | 10.050 | kHz | 291,894 |
 
-The macro (`layout/boslf.py`) places the trim DAC and the bias beside the core, the buffer above the capacitor array next to `out`, joins them with straight wires on fixed tracks and draws a ring of metal4 and metal5, vss outside and vdd inside. Magic writes its LEF, which signoff checks for size and pin metal. Its 291,894 um2 misses the 250,000 um2 aimed for, which stands in `signoff/pending`. The macro and the core are shown in `doc/boslf_layout.png` and `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
+The macro (`layout/boslf.py`) stacks the trim DAC, turned a quarter, under the buffer in its left column, places the core beside it with its capacitor array at the right and the bias along the top edge over the core, joins them with straight wires on fixed tracks and draws a ring of metal4 and metal5, 2 um wide, vss outside and vdd inside. It measures 693.6 um x 357.1 um, 247,712 um2 against the 250,000 um2 aimed for. Magic writes its LEF, with `vdd` and `vss` as the supply pins (`USE POWER` and `USE GROUND`), `in` and `t0` to `t3` as inputs and `out` as the output, and signoff checks its size and pin metal. The macro and the core are shown in `doc/boslf_layout.png` and `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
 
 Runs too long for CI are make targets, recorded in `doc/crossings.rst`. On the drawn leaves the crossed extremes of `make f3db-mismatch` and `make trim-mismatch` were run again, and every other long run below comes from the design before the bias, DAC and buffer were drawn and the tails and DAC diode enlarged. That they were not rerun stands in `signoff/pending`.
 
