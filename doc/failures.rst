@@ -94,11 +94,14 @@ stand.
    source gate (slew boost), and the grounded part has a series resistor.
 
 3.4 Sampling tail (open)
-   The held sample still differs from the DC output by 1.6 mV at tt and
-   2.3 mV at slow (``sample`` bench). The coupled source-gate node relaxes
-   slowly after each acquisition, and its current at X must come through the
-   follower. A clamp on X in place of the coupling, or a separate slow gate
-   for the boost device, are the candidate fixes.
+   The held sample differs from the DC output by 1.61 mV at tt, 2.56 mV at
+   slow and 1.03 mV at fast (``sample`` bench on the extracted bias and
+   buffer). The coupled source-gate node relaxes slowly after each
+   acquisition, and its current at X must come through the follower. No row
+   holds this figure, and the sampled 1 kHz gain of the ``function`` bench
+   keeps more than 40% of its window, so it is left open. A clamp on X in
+   place of the coupling, or a separate slow gate for the boost device, are
+   the candidate fixes, and neither was tried.
 
 4. Noise
 ========

@@ -52,7 +52,7 @@ The trim code comes from the register `boslf_trim_reg` (`rtl/boslf_trim_reg.sv`)
 
 ## 3. Results
 
-Every figure below comes from the filter with its core (`boslf_core`), bias (`boslf_bias`) and buffer (`boslf_buffer`) simulated on their extractions from the drawn layout, the trim DAC (`boslf_trim_dac`) as its schematic with junction areas, and the top level's wiring set from the macro's flat extraction. The DAC is drawn and signed off on its own extraction and inside the macro's, but its extraction converges too slowly from power-up for the filter's transient benches, which stands in `signoff/pending`. The figures were taken from the `signoff run signoff/boslf.toml` of the `.ci/run` made on a clean clone of the commit they are published with. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 4% in hand, which is all that the span needed by the crossed corners leaves.
+Every figure below comes from the filter with its core (`boslf_core`), bias (`boslf_bias`) and buffer (`boslf_buffer`) simulated on their extractions from the drawn layout, the trim DAC (`boslf_trim_dac`) as its schematic with junction areas, and the top level's wiring set from the macro's flat extraction. The DAC is drawn and signed off on its own extraction and inside the macro's. On its extraction the whole filter now powers up at tt and slow from both supply ramps, but at fast the 1 ms ramp still did not finish in 26 minutes, so the filter's benches keep the DAC's schematic, which stands in `signoff/pending`. The figures were taken from the `signoff run signoff/boslf.toml` of the `.ci/run` made on a clean clone of the commit they are published with. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 4% in hand, which is all that the span needed by the crossed corners leaves.
 
 | Row | Limit | tt | slow | fast | Unit | Bench | Margin |
 |---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The IP ships the views below. The datasheet, `doc/datasheet.rst`, gives the figu
 
 ## 5. Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 4.2 ms transient of the whole filter sampled by the ADC from power-up, is its longest run and sets how long it takes: in the `.ci/run` of this release it ran for about 35 minutes a corner on the extracted core, bias and buffer. The whole `.ci/run` took 51 minutes on 8 cores, over the 30 minutes aimed for, which stands in `signoff/pending`. The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end.
+Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 2.2 ms transient of the whole filter from power-up, with the ADC's sampler clocked from 1.1 ms and one period of its samples read from 1.2 ms, is its longest run and sets how long it takes. @MAKESIM@ The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end. @CITIME@
 
 ```
 make sim
