@@ -6,14 +6,17 @@ The sign-off corners pair slow transistors with high R and C, low supply and
 0 C, and fast transistors with low R and C, high supply and 70 C. The runs
 below cross those pairings, sweep every process and R/C combination, and draw
 fixed-seed mismatch samples where the trim has no room left. None of them is
-part of CI. Sections 1 to 5 were run on the design before the bias, trim DAC
-and buffer were drawn and before the OTA tails and the DAC diode were
-enlarged, and have not been rerun since (listed in ``signoff/pending``).
-Section 6 holds the runs made on the drawn leaves. In sections 1 to 5 every
-figure comes from ``signoff sim`` with the core simulated on its extraction
-from the drawn layout and the bias, trim DAC and buffer as schematics, except where a block bench (``ota``, ``dac``, ``bias``) names its
-own schematic. The code is chosen at 27 C and 1.8 V for the corner's process
-and held at the corner.
+part of CI. Every run was made on the current design with ``boslf_core``,
+``boslf_bias`` and ``boslf_buffer`` simulated on their extractions from the
+drawn layout and ``boslf_trim_dac`` as its schematic with junction areas,
+because its extraction still stalls from power-up at one corner
+(``doc/failures.rst`` 15.3). The ``ota`` bench takes the OTA from its
+schematic, and the ``dac`` bench simulates the DAC alone. Section 1 holds
+``make spread``, section 2 the ``trim`` bench of ``make datasheet`` and
+``make crossings``, section 3 ``make crossings``, section 4
+``make f3db-mismatch``, section 5 ``make model-records`` and section 6
+``make trim-mismatch``. The code is chosen at 27 C and 1.8 V for the corner's
+process and held at the corner.
 
 1. Untrimmed spread
 ===================
@@ -83,22 +86,22 @@ attempts are recorded in ``doc/failures.rst`` (8.1, 8.2 and 8.7).
 
 The trim DAC steers three ways, (A + 1.2 c)/(B + 15 - c) with A = 57.5 and
 B = 14, so the steps are equal to within 2% after the OTA's 1/(1 + x)
-compression. The span g15/g0 is 1.626 at tt and the largest step 3.34% to
-3.37% at every process corner (``trim`` bench). The capacitors are sized on
-the extracted wiring so that the window is centred on the two far crossings
-(ss with low R and C at 1.98 V and ff with high R and C at 1.62 V).
-
-Over 30 fixed-seed mismatch samples at tt (``make trim-mismatch``), the
-largest step between adjacent codes ranges from 3.265% to 3.402% (sigma
-0.037), so every sample holds the 3.5% limit. The first circuit had 4 of 30
-samples over it.
+compression. The cutoff at code 15 is 1.627 times that at code 0 at tt
+(1.624 to 1.629 at every corner), and the largest step lies between
+3.34% and 3.38% at the three sign-off corners and every crossed corner
+(``trim`` bench). The capacitors are sized on the extracted wiring to centre
+the window on the two far crossings, ss with low R and C at 1.98 V and ff
+with high R and C at 1.62 V. These trim to 10.371 kHz and 9.576 kHz, 1.2% and
+0.8% inside the window.
 
 3. Crossed corners
 ==================
 
 ``make crossings`` runs the benches ac, trim, noise, thd, supply, startup,
 stability, buffer, range, ota, bias and dac at the crossed corners defined in
-``bench/crossings.toml`` and given below.
+``bench/crossings.toml`` and given below. Each bench at each corner is one
+``signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0``, so no
+mismatch samples are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -144,167 +147,210 @@ stability, buffer, range, ota, bias and dac at the crossed corners defined in
      - 1.62
      - 70
 
-Every bench at every crossed corner met every row, its own rows included. The
-main figures are given below.
+Every bench ran at every crossed corner, and every row was met at every
+corner, the stretch rows (100 uV noise and -46 dB THD) included. The figure
+of each row is given below, with the corners in the order of the table
+above (sh slow_hot, fc fast_cold, fhl fast_hot_low, slr slow_low_rc, fhr
+fast_high_rc, slrh slow_low_rc_high, fhrl fast_high_rc_low).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Code
-     - -3 dB (kHz)
-     - 10 samples (kHz)
-     - Noise (uV)
-     - THD, 0.33 V and 0.28 V (dB)
-     - Supply (uA)
-     - Start-up, 1 us ramp (us)
-     - Buffer PM (deg)
-     - Range gain
-   * - slow_hot
+   * - Row
+     - Limit
+     - sh
+     - fc
+     - fhl
+     - slr
+     - fhr
+     - slrh
+     - fhrl
+   * - Code chosen
+     - none
      - 15
-     - 9.903
-     - 9.827 to 9.944
-     - 86.8
-     - -60.9, -55.0
-     - 1.80
-     - 442
-     - 52.9
-     - 0.955
-   * - fast_cold
      - 0
-     - 10.086
-     - 9.934 to 10.172
-     - 81.7
-     - -66.1, -63.1
-     - 1.35
-     - 278
-     - 48.2
-     - 0.968
-   * - fast_hot_low
      - 0
-     - 9.922
-     - 9.792 to 9.997
-     - 89.2
-     - -63.7, -60.1
-     - 1.44
-     - 292
-     - 51.2
-     - 0.964
-   * - slow_low_rc
      - 0
-     - 10.294
-     - 10.136 to 10.381
-     - 81.6
-     - -66.4, -63.3
-     - 1.36
-     - 355
+     - 15
+     - 0
+     - 15
+   * - Cutoff at code 8 before trim (kHz)
+     - none
+     - 7.917
+     - 12.977
+     - 12.977
+     - 13.362
+     - 7.690
+     - 13.362
+     - 7.690
+   * - Largest trim step (%)
+     - at most 3.5
+     - 3.38
+     - 3.34
+     - 3.34
+     - 3.34
+     - 3.35
+     - 3.34
+     - 3.35
+   * - -3 dB frequency after trim (kHz)
+     - 9.5 to 10.5
+     - 9.864
+     - 10.067
+     - 9.885
+     - 10.163
+     - 9.660
+     - 10.371
+     - 9.576
+   * - Passband deviation to 5 kHz (dB)
+     - at most 0.5
+     - 0.030
+     - 0.016
+     - 0.016
+     - 0.013
+     - 0.037
+     - 0.013
+     - 0.037
+   * - Attenuation at 40 kHz (dB)
+     - at least 42
+     - 50.0
+     - 50.6
+     - 51.3
+     - 50.2
      - 50.7
-     - 0.969
-   * - fast_high_rc
-     - 15
-     - 9.648
-     - 9.575 to 9.687
-     - 87.1
-     - -60.8, -54.9
-     - 1.77
-     - 367
-     - 50.8
-     - 0.953
-   * - slow_low_rc_high
-     - 0
-     - 10.401
-     - 10.245 to 10.491
+     - 49.4
+     - 51.1
+   * - Output noise (uV rms)
+     - at most 150
+     - 86.7
+     - 81.6
+     - 89.2
+     - 81.6
+     - 86.9
      - 81.3
-     - -66.4, -63.3
+     - 87.0
+   * - THD, 0.33 V common mode (dB)
+     - at most -40
+     - -61.1
+     - -67.1
+     - -64.3
+     - -67.3
+     - -60.9
+     - -67.3
+     - -61.1
+   * - THD, 0.28 V common mode (dB)
+     - at most -40
+     - -55.1
+     - -63.8
+     - -60.5
+     - -63.9
+     - -54.9
+     - -63.9
+     - -55.1
+   * - THD, 0.38 V common mode (dB)
+     - at most -40
+     - -65.1
+     - -69.3
+     - -66.8
+     - -69.5
+     - -64.9
+     - -69.6
+     - -65.0
+   * - Supply current (uA)
+     - at most 4
+     - 1.79
+     - 1.35
+     - 1.44
+     - 1.35
+     - 1.78
      - 1.40
-     - 287
-     - 48.8
-     - 0.969
-   * - fast_high_rc_low
-     - 15
-     - 9.607
-     - 9.535 to 9.646
-     - 87.1
-     - -60.9, -55.0
      - 1.74
-     - 423
-     - 52.2
+   * - Settling after a 1 us ramp (us)
+     - at most 1000
+     - 477
+     - 302
+     - 318
+     - 390
+     - 385
+     - 313
+     - 454
+   * - Settling after a 1 ms ramp (us)
+     - at most 1000
+     - 270
+     - 65
+     - 91
+     - 242
+     - 92
+     - 82
+     - 228
+   * - Buffer phase margin with 2 pF (deg)
+     - at least 45
+     - 53.7
+     - 49.4
+     - 52.3
+     - 51.8
+     - 51.7
+     - 49.9
+     - 53.1
+   * - Damped integrator phase margin (deg)
+     - at least 60
+     - 89.4
+     - 89.1
+     - 89.1
+     - 89.0
+     - 89.5
+     - 89.0
+     - 89.5
+   * - Buffer loop gain at 10 Hz (dB)
+     - at least 20
+     - 41.9
+     - 42.8
+     - 42.1
+     - 41.7
+     - 42.8
+     - 42.7
+     - 41.9
+   * - Buffer gain over v4, 0.19 V to 0.47 V
+     - at least 0.95
+     - 0.9985
+     - 0.9986
+     - 0.9985
+     - 0.9986
+     - 0.9985
+     - 0.9986
+     - 0.9985
+   * - DC gain over the input range
+     - at least 0.95
+     - 0.955
+     - 0.968
+     - 0.964
+     - 0.969
+     - 0.953
+     - 0.969
      - 0.953
 
-The integrator's phase margin is 89.0 to 89.5 degrees at every crossed corner,
-and the buffer's smallest gain over v4 from 0.19 V to 0.47 V is 0.998 or more.
-The far crossings trim to 10.401 kHz and 9.607 kHz, 0.9% and 1.1% inside the
-window. The smallest DC gain over the input range, 0.953 at fast_high_rc and
-fast_high_rc_low, keeps 0.003 above the project's 0.95. The block benches run
-at every crossed corner: the bias starts within 220 us to 718 us to 1% of its
-final tail current (``bias`` bench), its start-up branch draws 3.4 nA to
-4.6 nA once running, and the DAC's output current rises monotonically over the
-codes (``dac`` bench).
+The thinnest margins are the DC gain over the input range at the corners
+with high R and C and code 15, where 0.9525 at fast_high_rc keeps 0.0025
+above the limit, and the buffer's phase margin at 1.98 V and 0 C, 49.4
+degrees at fast_cold and 49.9 degrees at slow_low_rc_high. THD at 0.28 V is
+worst at the same code 15 corners (-54.9 dB at fast_high_rc), 14.9 dB inside
+the limit.
+
+The block benches have no row of their own and are given as figures. The
+bias starts within 359 us (fast_high_rc) to 733 us (slow_hot) to 1% of its
+final tail current (``bias`` bench), and its start-up branch draws 3.4 nA to
+4.6 nA once running. The DAC's output current rises at every
+code at every crossed corner, from 86.8 nA to 87.0 nA at code 0 to 236.7 nA
+to 237.4 nA at code 15, a span of 2.73 (``dac`` bench). With the OTA
+schematic at each corner's code, the effective Gm at code 15 is 1.617 to
+1.643 times that at code 0 (``ota`` bench).
 
 4. Trimmed cutoff over mismatch
 ===============================
 
 ``make f3db-mismatch`` runs the ``ac`` bench over 30 fixed-seed samples at tt
-and at the two crossed extremes (``bench/mismatch.toml``). At tt the search
-trims each sample, and at the extremes every sample sits at an end code, so
-its own Gm error reaches the cutoff unchecked.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - -3 dB frequency (kHz)
-     - Sigma (kHz)
-     - Samples inside 9.5 kHz to 10.5 kHz
-   * - tt
-     - 7 to 8
-     - 9.875 to 10.123
-     - 0.064
-     - 30 of 30
-   * - slow_low_rc
-     - 0
-     - 10.136 to 10.697
-     - 0.124
-     - 28 of 30 (miss)
-   * - fast_high_rc
-     - 15
-     - 9.575 to 9.815
-     - 0.053
-     - 30 of 30
-
-Two samples of ss with low R and C at 0 C trim above 10.5 kHz, and the miss
-stands in ``signoff/pending``. The common Gm error was traced with the
-``ota`` bench over 30 samples at tt (one OTA, schematic): the bias current
-varies by 0.98% (1 sigma), the DAC's ratio at code 8 by 0.12%, one tail against
-the DAC diode by 1.28%, and the OTA's own Gm per tail current by 0.98%, which
-gives 0.97% in Gm. The bias pair (now 260 um2 a device), the PMOS bias cells
-(W 8 L 8), the DAC cells (400 um2) and the tail and diode arrays (128 um2)
-were all enlarged in this pass. The tail and diode arrays are the next
-candidates, at four times their area inside the drawn core.
-
-5. Model records
-================
-
-``make model-records`` fits the model with the ``model`` bench at tt, slow and
-fast, runs the ``thd`` bench on the extracted core at 0.28 V, 0.33 V and
-0.38 V common mode at the same corners, and then uses the model alone for THD
-against amplitude (10 mV to 120 mV at 1 kHz) and for a record of 8192 samples
-at 80 kS/s with a 75.01 kHz blocker. It was run once on this design. Its
-results, model figures against the transistors' at 60 mV, are in section 8 of
-``doc/datasheet.rst``. The model reads 0 dB to 3.6 dB under the transistors
-at every corner and common mode, so the curve is a close estimate rather than
-a bound, and no point of the curve up to 120 mV comes near the -40 dB limit.
-
-6. Trimmed cutoff on the drawn leaves
-=====================================
-
-With the tails and the DAC diode at 512 um2 (``doc/failures.rst`` 14), the
-crossed extremes of ``make f3db-mismatch`` were run again with the core, the
-bias and the buffer simulated on their extractions and the trim DAC as its
-schematic, as ``signoff/boslf.toml`` simulates them. Each corner ran the
-target's own command, ``signoff sim bench/mismatch.toml ac --samples 30``,
-with two cores. The tt corner of the target was not rerun.
+and at the two crossed extremes (``bench/mismatch.toml``). At tt every sample
+takes code 8, and at the extremes every sample sits at an end code, so its
+own Gm error reaches the cutoff unchecked. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -315,23 +361,69 @@ with two cores. The tt corner of the target was not rerun.
      - 30 samples (kHz)
      - Sigma (kHz)
      - Inside 9.5 kHz to 10.5 kHz
+   * - tt
+     - 8
+     - 9.952
+     - 9.881 to 10.091
+     - 0.053
+     - 30 of 30
    * - slow_low_rc
      - 0
-     - 10.162
-     - 9.987 to 10.337
-     - 0.079
+     - 10.163
+     - 10.064 to 10.366
+     - 0.074
      - 30 of 30
    * - fast_high_rc
      - 15
-     - 9.664
-     - 9.598 to 9.743
+     - 9.660
+     - 9.614 to 9.743
      - 0.034
      - 30 of 30
 
-Both crossed extremes now hold every sample, against 28 of 30 at slow_low_rc
-before. The thinnest margin is 0.098 kHz at fast_high_rc, about three sigma.
+Every sample holds the window at all three corners. The thinnest margin is
+0.114 kHz at fast_high_rc (sample 25, 3.4 sigma), and the highest
+sample at slow_low_rc keeps 0.134 kHz below 10.5 kHz (sample 18, 1.8 sigma).
+The passband deviation of the worst sample is 0.068 dB at tt, 0.086 dB at
+slow_low_rc and 0.064 dB at fast_high_rc, against the 0.5 dB limit.
 
-``make trim-mismatch`` was run again on the same netlists (its own command,
-with two cores): over 30 fixed-seed samples at tt the largest step between
-adjacent codes ranges from 3.311% to 3.404% (sigma 0.024), so every sample
-holds the 3.5% limit.
+5. Model records
+================
+
+``make model-records`` fits the model with the ``model`` bench at tt, slow and
+fast, runs the ``thd`` bench at 0.28 V, 0.33 V and 0.38 V common mode at the
+same corners, and then uses the model alone for THD against amplitude (10 mV
+to 120 mV at 1 kHz) and for a record of 8192 samples at 80 kS/s with a
+75.01 kHz blocker. It ran once in ``make datasheet`` of this release, and its
+tables are in sections 8 and 11 of ``doc/datasheet.rst``. The fitted model
+reads its cutoff 1.2% to 1.7% under the transistors', against the +/-3%
+limit of its own row. At 60 mV the model reads 0.3 dB to 2.3 dB under the
+transistors at every corner and common mode except slow at 0.33 V, where it
+reads 0.4 dB above. The curve is therefore a close estimate rather than a
+bound, and its worst point, -58.7 dB at slow and 120 mV, stays far from the
+-40 dB limit.
+
+6. Trim steps over mismatch
+===========================
+
+``make trim-mismatch`` runs the ``trim`` bench over 30 fixed-seed samples at
+tt. The largest step between adjacent codes and the untrimmed cutoff are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - 30 samples
+     - Sigma
+   * - Largest step (%)
+     - 3.366
+     - 3.288 to 3.409
+     - 0.029
+   * - Cutoff at code 8 before trim (kHz)
+     - 9.952
+     - 9.881 to 10.091
+     - 0.053
+
+Every sample holds the 3.5% limit on the largest step, with 0.091% to spare
+in the worst. The first circuit had 4 of 30 samples over it.

@@ -511,3 +511,22 @@ Each attempt below ran 30 fixed-seed samples of the ``ac`` bench with
    finished after 26 minutes, against about 3 minutes with the DAC's
    schematic, and the cause is not found, so the filter's benches still
    simulate the DAC's schematic.
+
+15.4 Macro area
+   The macro measured 291,894 um2 against the 250,000 um2 aimed for. The
+   trim DAC came out at 81,608 um2 with a full-size dummy ring and a 22 um
+   column of switches beside its array. Each row end now holds one short
+   dummy finger, the outer fixed rows stand as the bit rows' dummies, and the
+   output diode sits in the switch column, which brings the DAC to 67,731 um2.
+   The macro stacks the DAC, turned a quarter, under the buffer, puts the
+   bias along the top edge over the core, and narrows the ring to 2 um, so it
+   measures 247,712 um2 (``make layout``).
+
+15.5 Long runs exhausted the memory
+   Started side by side, the long make targets ran out of memory and the
+   kernel ended three runs of ``make spread``. Each ``signoff sim`` of
+   ``make crossings`` took every core and ran the mismatch samples of the
+   ``ac`` bench too, so about 29 ngspice processes of about 1 GB each were
+   running at once. The crossings now run two cores a bench without
+   samples, which the mismatch targets cover, and the mismatch and spread
+   targets take their core count from the make call.

@@ -101,15 +101,16 @@ Each drawn leaf and the macro are signed off on their own extractions, with zero
 
 The macro (`layout/boslf.py`) stacks the trim DAC, turned a quarter, under the buffer in its left column, places the core beside it with its capacitor array at the right and the bias along the top edge over the core, joins them with straight wires on fixed tracks and draws a ring of metal4 and metal5, 2 um wide, vss outside and vdd inside. It measures 693.6 um x 357.1 um, 247,712 um2 against the 250,000 um2 aimed for. Magic writes its LEF, with `vdd` and `vss` as the supply pins (`USE POWER` and `USE GROUND`), `in` and `t0` to `t3` as inputs and `out` as the output, and signoff checks its size and pin metal. The macro and the core are shown in `doc/boslf_layout.png` and `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
 
-Runs too long for CI are make targets, recorded in `doc/crossings.rst`. On the drawn leaves the crossed extremes of `make f3db-mismatch` and `make trim-mismatch` were run again, and every other long run below comes from the design before the bias, DAC and buffer were drawn and the tails and DAC diode enlarged. That they were not rerun stands in `signoff/pending`.
+Runs too long for CI are make targets, recorded in `doc/crossings.rst`. Each was run once on this release's drawn leaves, with the core, bias and buffer on their extractions and the trim DAC as its schematic, as `signoff/boslf.toml` simulates them.
 
-- `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. On the drawn leaves all 30 hold at ss with low R and C and 0 C (9.987 kHz to 10.337 kHz, code 0) and at ff with high R and C and 70 C (9.598 kHz to 9.743 kHz, code 15). Before the tails and the DAC diode were enlarged, 2 of 30 trimmed above 10.5 kHz at ss with low R and C (the attempts are in `doc/failures.rst` section 14).
-- `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies. On the earlier design every row held at every one of them, and the two far crossings trimmed to 10.401 kHz and 9.607 kHz.
-- `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. On the earlier design the cutoff moved -0.11% to -0.97% over temperature with the code held, against the 0.5% aimed for, and this stands in `signoff/pending`.
-- `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.311% and 3.404% on the drawn leaves, all under 3.5%.
-- `make model-records` fits the model at tt, slow and fast, runs the `thd` bench at 0.28 V, 0.33 V and 0.38 V common mode, and uses the model for THD against amplitude up to 120 mV and a sampled record of 8192 points at 80 kS/s. On the earlier design the model read within 0 dB to 3.6 dB of the transistors at 60 mV, lower at every point. These are model figures, in section 8 of the datasheet.
+- `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies, without mismatch samples. All 84 runs were made, and every row held at every one of them.
+- `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. All 30 hold at tt (9.881 kHz to 10.091 kHz, code 8), at ss with low R and C and 0 C (10.064 kHz to 10.366 kHz, code 0) and at ff with high R and C and 70 C (9.614 kHz to 9.743 kHz, code 15).
+- `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. The untrimmed cutoff spans 7.690 kHz to 13.362 kHz at 27 C, and with the code held the cutoff moves -0.27% to -0.67% over temperature, against the 0.5% aimed for, which stands in `signoff/pending`.
+- `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.288% and 3.409% (read from each sample's log), all under 3.5%. The untrimmed cutoff varies by 0.52% (1 sigma).
+- `make model-records` fits the model at tt, slow and fast, runs the `thd` bench at 0.28 V, 0.33 V and 0.38 V common mode, and uses the model for THD against amplitude up to 120 mV and a sampled record of 8192 points at 80 kS/s. The model reads within -2.3 dB to +0.4 dB of the transistors at 60 mV. These are model figures, in section 8 of the datasheet.
+- `make datasheet` runs the `ac`, `noise`, `startup`, `trim` and `psrr` benches at the three corners and draws the datasheet's curves.
 
-Block figures that no row holds come from `signoff sim` runs of the block benches on the design before the bias, DAC and buffer were drawn and the tails enlarged, and were not rerun on this one. The `ota` bench gave Gm = 0.906 uS at code 8 and tt with x = gm R/2 = 0.839, and Gm from 0.699 uS (code 0) to 1.138 uS (code 15), a span of 1.628. Over 30 samples at tt its Gm varies by 0.97% (1 sigma), of which the bias current gave 0.98% of current, the DAC ratio 0.12%, one tail against the DAC diode 1.28% and the OTA's own Gm per tail current 0.98%. The `sample` bench gave a held sample within 1.6 mV of the DC output at tt (2.4 mV at slow). The `thd` bench gave -65.4 dB at v4 against -65.2 dB at out at tt, so the ladder sets the distortion.
+The `sample` bench gives a held sample within 1.61 mV of the DC output at tt, 2.56 mV at slow and 1.03 mV at fast (`signoff sim`, this release). Block figures of the `ota` bench were not rerun on this release and are left out.
 
 The output noise at tt splits by block as follows (root sum of squares, 10 Hz to 20 kHz, `noise` bench of the same `.ci/run`, the core, bias and buffer extracted).
 
