@@ -169,20 +169,20 @@ limits).
      - Margin
    * - -3 dB frequency after trim
      - 9.5 to 10.5
-     - 9.954
+     - 9.952
      - 9.820
-     - 10.042
+     - 10.038
      - kHz
      - ``ac``
      - 32%
    * - Passband deviation from the Butterworth to 5 kHz
      - at most 0.5
-     - 0.022
-     - 0.029
-     - 0.018
+     - 0.020
+     - 0.027
+     - 0.016
      - dB
      - ``ac``
-     - 94%
+     - 95%
    * - Attenuation at 40 kHz
      - at least 42
      - 50.3
@@ -190,11 +190,11 @@ limits).
      - 50.7
      - dB
      - ``ac``
-     - 19%
+     - 20%
    * - Output noise, 10 Hz to 20 kHz, from .noise
      - at most 150
      - 84.0
-     - 80.2
+     - 80.3
      - 88.9
      - uV rms
      - ``noise``
@@ -206,7 +206,7 @@ limits).
      - -64.3
      - dB
      - ``thd``
-     - 59%
+     - 61%
    * - THD at 0.28 V and 0.38 V common mode
      - at most -40
      - -61.5, -68.5
@@ -217,12 +217,12 @@ limits).
      - 50%
    * - Output offset before trim, 3 sigma of 30 samples at tt
      - within +/-40
-     - 5.88
+     - 7.27
      -
      -
      - mV
      - ``offset``
-     - 79%
+     - 82%
    * - Supply current after trim
      - at most 4
      - 1.43
@@ -230,31 +230,31 @@ limits).
      - 1.47
      - uA
      - ``supply``
-     - 59%
+     - 60%
    * - 1 kHz gain of the held ADC samples
      - -1.0 to 0.5
      - -0.178
-     - -0.137
+     - -0.140
      - -0.203
      - dB
      - ``function``
      - 43%
    * - Settling after a 1 us supply ramp, within 2 mV
      - at most 1000
-     - 411
-     - 561
-     - 292
+     - 388
+     - 541
+     - 270
      - us
      - ``startup``
-     - 50%
+     - 46%
    * - Buffer phase margin with 2 pF
      - at least 45
      - 51.7
      - 52.9
-     - 50.8
+     - 50.9
      - deg
      - ``stability``
-     - 11%
+     - 13%
    * - Damped integrator phase margin, code 15
      - at least 60
      - 89.2
@@ -262,7 +262,7 @@ limits).
      - 89.1
      - deg
      - ``stability``
-     - 49%
+     - 48%
    * - Smallest DC gain, input 0.21 V to 0.47 V after trim
      - at least 0.95
      - 0.966
@@ -275,16 +275,16 @@ limits).
      - -3 to 3
      - -1.44
      - -1.17
-     - -1.72
+     - -1.73
      - %
      - ``model``
-     - 21%
+     - 42%
 
-The output noise is 84.1 uV at tt and the THD -65.2 dB, so both stretch rows
+The output noise is 84.0 uV at tt and the THD -65.7 dB, so both stretch rows
 of the specification (100 uV and -46 dB) are met. The passband deviation of
-the worst of 10 fixed-seed mismatch samples at tt is 0.048 dB. Over 30
-samples, the output offset lies between -7.8 mV and +6.6 mV with a sigma of
-2.79 mV.
+the worst of 10 fixed-seed mismatch samples at tt is 0.068 dB. Over 30
+samples, the three-sigma band of the output offset about its mean runs from
+-6.9 mV to +7.3 mV.
 
 5. Trim
 =======

@@ -465,7 +465,8 @@ Each attempt below ran 30 fixed-seed samples of the ``ac`` bench with
    ends at 2.2 ms after exactly one period of 80 samples, which a sine fit
    with offset takes exactly. At tt it took 20,178 timepoints and 569 s
    (``signoff sim signoff/boslf.toml function --corner tt``, run beside other
-   jobs), with the same gain of -0.178 dB as the 4.2 ms run.
+   jobs), with the same gain of -0.178 dB as the 4.2 ms run. In the clean
+   ``.ci/run`` it took 407 s, 381 s and 447 s at tt, slow and fast.
 
 15.2 Fingers of the bias cascodes
    The bias's 144 devices were 703 instances on its extraction, most of them

@@ -2,7 +2,7 @@
 
 boslf is a fourth-order Butterworth low-pass filter with a 10.0 kHz cutoff, built as a leap-frog OTA-C ladder in SKY130. It is the always-on anti-aliasing stage in front of the voice-activity ADC of a low-power microcontroller, which samples a 2 pF capacitor at 80 kS/s. It draws about 1.4 uA from 1.62 V to 1.98 V over 0 C to 70 C.
 
-Four source-degenerated transconductors integrate on grounded MIM capacitors, and the fourth is closed by its own damping input. A constant-gm beta multiplier sets every gm from the same poly resistor that degenerates the OTAs, so the degeneration factor holds over process and temperature and the cutoff follows 1/(RC). A 4-bit three-way current-steering trim DAC, whose ratio (A + 1.2 c)/(B + 15 - c) gives equal steps of 3.3% after the OTA's degeneration, takes out the R x C spread. A folded flipped-voltage follower drives the sampling capacitor. Every analog block is drawn, the four leaves are assembled into one macro with a supply ring, its pins and a LEF abstract, and every figure below is simulated on the leaves' extractions.
+Four source-degenerated transconductors integrate on grounded MIM capacitors, and the fourth is closed by its own damping input. A constant-gm beta multiplier sets every gm from the same poly resistor that degenerates the OTAs, so the degeneration factor holds over process and temperature and the cutoff follows 1/(RC). A 4-bit three-way current-steering trim DAC, whose ratio (A + 1.2 c)/(B + 15 - c) gives equal steps of 3.3% after the OTA's degeneration, takes out the R x C spread. A folded flipped-voltage follower drives the sampling capacitor. Every analog block is drawn, the four leaves are assembled into one macro with a supply ring, its pins and a LEF abstract, and every figure below is simulated on the extractions of the core, bias and buffer, with the trim DAC as its schematic.
 
 ## 1. Block diagram
 
@@ -52,32 +52,32 @@ The trim code comes from the register `boslf_trim_reg` (`rtl/boslf_trim_reg.sv`)
 
 ## 3. Results
 
-Every figure below comes from the filter with its core (`boslf_core`), bias (`boslf_bias`) and buffer (`boslf_buffer`) simulated on their extractions from the drawn layout, the trim DAC (`boslf_trim_dac`) as its schematic with junction areas, and the top level's wiring set from the macro's flat extraction. The DAC is drawn and signed off on its own extraction and inside the macro's. On its extraction the whole filter now powers up at tt and slow from both supply ramps, but at fast the 1 ms ramp still did not finish in 26 minutes, so the filter's benches keep the DAC's schematic, which stands in `signoff/pending`. The figures were taken from the `signoff run signoff/boslf.toml` of the `.ci/run` made on a clean clone of the commit they are published with. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 4% in hand, which is all that the span needed by the crossed corners leaves.
+Every figure below comes from the filter with its core (`boslf_core`), bias (`boslf_bias`) and buffer (`boslf_buffer`) simulated on their extractions from the drawn layout, the trim DAC (`boslf_trim_dac`) as its schematic with junction areas, and the top level's wiring set from the macro's flat extraction. The DAC is drawn and signed off on its own extraction and inside the macro's. On its extraction the whole filter now powers up at tt and slow from both supply ramps, but at fast the 1 ms ramp still did not finish in 26 minutes, so the filter's benches keep the DAC's schematic, which stands in `signoff/pending`. The figures were taken from the `signoff run signoff/boslf.toml` of the `.ci/run` made on a clean clone of the commit they are published with. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 3% in hand, which is all that the span needed by the crossed corners leaves.
 
 | Row | Limit | tt | slow | fast | Unit | Bench | Margin |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim | 9.5 to 10.5 | 9.954 | 9.820 | 10.042 | kHz | `ac` | 32% |
-| Passband deviation from the Butterworth prototype to 5 kHz | at most 0.5 | 0.022 | 0.029 | 0.018 | dB | `ac` | 94% |
-| Passband deviation, worst of 10 mismatch samples at tt | at most 0.5 | 0.035 | | | dB | `ac` | 93% |
-| Attenuation at 40 kHz | at least 42 | 50.3 | 50.2 | 50.7 | dB | `ac` | 19% |
-| Output noise, 10 Hz to 20 kHz, from .noise | at most 150 (stretch 100) | 84.0 | 80.2 | 88.9 | uV rms | `noise` | 41% |
+| -3 dB frequency after trim | 9.5 to 10.5 | 9.952 | 9.820 | 10.038 | kHz | `ac` | 32% |
+| Passband deviation from the Butterworth prototype to 5 kHz | at most 0.5 | 0.020 | 0.027 | 0.016 | dB | `ac` | 95% |
+| Passband deviation, worst of 10 mismatch samples at tt | at most 0.5 | 0.068 | | | dB | `ac` | 86% |
+| Attenuation at 40 kHz | at least 42 | 50.3 | 50.2 | 50.7 | dB | `ac` | 20% |
+| Output noise, 10 Hz to 20 kHz, from .noise | at most 150 (stretch 100) | 84.0 | 80.3 | 88.9 | uV rms | `noise` | 41% |
 | THD, 1 kHz, 60 mV peak | at most -40 (stretch -46) | -65.7 | -65.3 | -64.3 | dB | `thd` | 61% |
 | THD at 0.28 V and 0.38 V common mode | at most -40 | -61.5, -68.5 | -60.2, -68.7 | -60.4, -66.9 | dB | `thd` | 50% |
-| Output offset before trim, 30 samples at tt | 3 sigma within +/-40 | 3 sigma 5.88 | | | mV | `offset` | 85% |
+| Output offset before trim, 30 samples at tt | 3 sigma within +/-40 | 3 sigma 7.27 | | | mV | `offset` | 82% |
 | Supply current after trim, from a transient | at most 4 | 1.43 | 1.61 | 1.47 | uA | `supply` | 60% |
 | Largest step between adjacent codes | at most 3.5 | 3.37 | 3.38 | 3.34 | % | `trim` | 3% |
-| Cutoff at the reset code, 27 C and 1.8 V | printed | 9.954 | 7.916 | 12.981 | kHz | `trim` |  |
+| Cutoff at the reset code, 27 C and 1.8 V | printed | 9.952 | 7.917 | 12.977 | kHz | `trim` |  |
 | Code chosen at 27 C and 1.8 V | printed | 8 | 15 | 0 | | `trim` | |
-| 1 kHz gain of the held ADC samples, from power-up | -1.0 to 0.5 | -0.178 | -0.137 | -0.203 | dB | `function` | 43% |
-| Settling after a 1 us ramp, within 2 mV of the DC output | at most 1000 | 411 | 561 | 292 | us | `startup` | 44% |
-| Settling after a 1 ms ramp, from the end of the ramp | at most 1000 | 185 | 400 | 0 | us | `startup` | 60% |
+| 1 kHz gain of the held ADC samples, from power-up | -1.0 to 0.5 | -0.178 | -0.140 | -0.203 | dB | `function` | 43% |
+| Settling after a 1 us ramp, within 2 mV of the DC output | at most 1000 | 388 | 541 | 270 | us | `startup` | 46% |
+| Settling after a 1 ms ramp, from the end of the ramp | at most 1000 | 172 | 384 | 0 | us | `startup` | 62% |
 | Buffer phase margin with 2 pF | at least 45 | 51.7 | 52.9 | 50.8 | deg | `stability` | 13% |
 | Buffer loop gain at 10 Hz, loop broken at its ports | at least 20 | 42.4 | 41.6 | 42.9 | dB | `stability` | 108% |
 | Damped integrator phase margin, code 15 | at least 60 | 89.2 | 89.4 | 89.1 | deg | `stability` | 48% |
 | Smallest buffer gain, v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9985 | 0.9986 | 0.9985 |  | `buffer` | 97% |
 | Smallest DC gain, input from 0.21 V to 0.47 V after trim | at least 0.95 | 0.966 | 0.965 | 0.964 |  | `range` | 28% |
-| Supply rejection at 1 kHz, 10 kHz and 80 kHz, after trim | printed, not rerun on the drawn leaves | 51.1, 30.2, 22.6 | 50.0, 28.1, 20.3 | 52.2, 32.7, 25.1 | dB | `psrr` | |
-| Model -3 dB frequency against the transistors, fitted at the corner | -3 to 3 | -1.44 | -1.17 | -1.72 | % | `model` | 43% |
+| Supply rejection at 1 kHz, 10 kHz and 80 kHz, after trim | printed | 50.7, 29.9, 22.6 | 49.9, 28.0, 20.2 | 51.5, 32.1, 25.0 | dB | `psrr` | |
+| Model -3 dB frequency against the transistors, fitted at the corner | -3 to 3 | -1.44 | -1.17 | -1.73 | % | `model` | 42% |
 | Failed checks of the trim register's self-checking testbench | 0 | 0 | | | | `logic` | |
 | Unknown outputs after reset in Icarus | 0 | 0 | | | | `logic` | |
 | Routing DRC and antenna violations of the trim register | 0 | 0 | | | | `flow` | |
@@ -85,7 +85,7 @@ Every figure below comes from the filter with its core (`boslf_core`), bias (`bo
 | Worst hold slack, slow and fast Liberty, 5% derate, 50 MHz | at least 0 | 0.451 | | | ns | `flow` | |
 | Area of the drawn core | printed | 119,439 | | | um2 | layout | |
 
-The untrimmed cutoff spans 7.92 kHz to 12.98 kHz over the sign-off corners, and the trim brings every sign-off corner within 1.8% of 10.0 kHz. The supply rejection was not rerun, since no row uses its bench, and its figures are from the design before the leaves were drawn. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended. Every stretch row is met. The figures below that miss what was aimed for, and the runs not made on this design, stand in `signoff/pending`.
+The untrimmed cutoff spans 7.92 kHz to 12.98 kHz over the sign-off corners, and the trim brings every sign-off corner within 1.8% of 10.0 kHz. No row uses the supply-rejection bench, so its figures come from the `make datasheet` run of this release on the same netlists. A settling time of 0 us after the 1 ms ramp means that the output was within 2 mV of its final value before the ramp had ended. Every stretch row is met. The figures below that miss what was aimed for, and the runs not made on this design, stand in `signoff/pending`.
 
 The model, logic and flow rows have no process corner of their own in the table's sense. The `model` bench fits the Verilog-A model (`model/boslf.va`) at each sign-off corner from the OTA and buffer schematics at the chosen code and from each node of the extracted core, and compares its cutoff with the transistor filter's, so its figures sit under the corner they were fitted at. They come from the model against the extracted core. The model reads 1.1% to 1.7% low because it has no excess phase, while each OTA lags by 0.37 to 0.58 degrees at 10 kHz. The `logic` bench runs the register's testbench (4,000 fixed-seed random cycles and the sequence trim, lock, reset, reload against a reference model) and its reset test in Icarus. The `flow` bench runs the stock OpenROAD flow on sky130hd and times the routed register at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with setup slack 13.195 and 14.946 ns and hold slack 1.804 and 0.451 ns there. These three rows are judged at tt only, as the specification's lock sets.
 
@@ -94,10 +94,10 @@ Each drawn leaf and the macro are signed off on their own extractions, with zero
 | Configuration | Row | Limit | tt | slow | fast | Unit | Area (um2) |
 |---|---|---|---|---|---|---|---|
 | `signoff/boslf_core.toml` | v4 against a Butterworth at the core's own cutoff | at most 0.5 | 0.026 | 0.029 | 0.024 | dB | 119,439 |
-| `signoff/boslf_trim_dac.toml` | largest step of the four tails' current between codes | at most 9.1 | 8.88 | 8.91 | 8.86 | % | 81,608 |
-| `signoff/boslf_bias.toml` | settling of idac and ibuf after a 1 us supply ramp | at most 800 | 158 | 221 | 112 | us | 21,211 |
+| `signoff/boslf_trim_dac.toml` | largest step of the four tails' current between codes | at most 9.1 | 8.88 | 8.91 | 8.86 | % | 67,731 |
+| `signoff/boslf_bias.toml` | settling of idac and ibuf after a 1 us supply ramp | at most 800 | 134 | 201 | 90 | us | 21,211 |
 | `signoff/boslf_buffer.toml` | smallest gain over v4 from 0.19 V to 0.47 V | at least 0.95 | 0.9985 | 0.9986 | 0.9985 | | 5,768 |
-| `signoff/boslf_macro.toml` | -3 dB frequency after trim, whole macro extracted | 9.5 to 10.5 | 9.957 | 9.820 | 10.050 | kHz | 291,894 |
+| `signoff/boslf_macro.toml` | -3 dB frequency after trim, whole macro extracted | 9.5 to 10.5 | 9.955 | 9.819 | 10.045 | kHz | 247,712 |
 
 The macro (`layout/boslf.py`) stacks the trim DAC, turned a quarter, under the buffer in its left column, places the core beside it with its capacitor array at the right and the bias along the top edge over the core, joins them with straight wires on fixed tracks and draws a ring of metal4 and metal5, 2 um wide, vss outside and vdd inside. It measures 693.6 um x 357.1 um, 247,712 um2 against the 250,000 um2 aimed for. Magic writes its LEF, with `vdd` and `vss` as the supply pins (`USE POWER` and `USE GROUND`), `in` and `t0` to `t3` as inputs and `out` as the output, and signoff checks its size and pin metal. The macro and the core are shown in `doc/boslf_layout.png` and `doc/boslf_core_layout.png`, made by `make layout-png` from the built GDS.
 
@@ -112,16 +112,18 @@ Runs too long for CI are make targets, recorded in `doc/crossings.rst`. Each was
 
 The `sample` bench gives a held sample within 1.61 mV of the DC output at tt, 2.56 mV at slow and 1.03 mV at fast (`signoff sim`, this release). Block figures of the `ota` bench were not rerun on this release and are left out.
 
-The output noise at tt splits by block as follows (root sum of squares, 10 Hz to 20 kHz, `noise` bench of the same `.ci/run`, the core, bias and buffer extracted).
+The output noise splits by block as follows (root sum of squares, 10 Hz to 20 kHz, `noise` bench of the same `.ci/run`, the core, bias and buffer extracted). The last three columns give the filtered sink line of `doc/failures.rst` 4.1 c, built and signed off on its own extraction but not taken into the design, from a `signoff sim` of the `noise` bench on the same netlists with that buffer's extraction.
 
-| Block | Noise at tt (uV rms) |
-|---|---|
-| `boslf_core`, four OTAs | 68.1 |
-| `boslf_bias`, through the buffer's reference current | 36.1 |
-| `boslf_buffer` | 33.3 |
-| 10 kOhm source | 1.3 |
-| `boslf_trim_dac` | 0.7 |
-| Total | 84.0 |
+| Block | tt | slow | fast | tt, filtered sink | slow, filtered sink | fast, filtered sink |
+|---|---|---|---|---|---|---|
+| `boslf_core`, four OTAs | 68.1 | 63.5 | 74.7 | 68.1 | 63.5 | 74.6 |
+| `boslf_bias`, through the buffer's reference current | 36.2 | 35.9 | 35.9 | 4.2 | 4.4 | 3.9 |
+| `boslf_buffer` | 33.3 | 33.5 | 32.3 | 17.0 | 17.1 | 16.6 |
+| 10 kOhm source | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 |
+| `boslf_trim_dac` | 0.7 | 0.6 | 0.8 | 0.7 | 0.6 | 0.8 |
+| Total (uV rms) | 84.0 | 80.3 | 88.9 | 70.3 | 65.9 | 76.6 |
+
+The design misses the 80 uV aimed for at tt and fast. The filtered sink line meets it at every corner, but it made every point of a DC sweep need gmin stepping, so that the `range` bench at slow did not finish in 25 minutes, and it was left out. This stands in `signoff/pending`.
 
 ## 4. Views
 
@@ -139,7 +141,7 @@ The IP ships the views below. The datasheet, `doc/datasheet.rst`, gives the figu
 
 ## 5. Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 2.2 ms transient of the whole filter from power-up, with the ADC's sampler clocked from 1.1 ms and one period of its samples read from 1.2 ms, is its longest run and sets how long it takes. @MAKESIM@ The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end. @CITIME@
+Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 2.2 ms transient of the whole filter from power-up, with the ADC's sampler clocked from 1.1 ms and one period of its samples read from 1.2 ms, is its longest run and sets how long it takes. @MAKESIM@ The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end. On a clean clone with an empty HOME, the `.ci/run` of this release took 27 minutes on 8 cores, in which the `function` bench ran for 407 s, 381 s and 447 s at tt, slow and fast (20,178, 19,271 and 20,405 timepoints, printed in its log).
 
 ```
 make sim
