@@ -141,7 +141,7 @@ The IP ships the views below. The datasheet, `doc/datasheet.rst`, gives the figu
 
 ## 5. Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 2.2 ms transient of the whole filter from power-up, with the ADC's sampler clocked from 1.1 ms and one period of its samples read from 1.2 ms, is its longest run and sets how long it takes. @MAKESIM@ The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end. On a clean clone with an empty HOME, the `.ci/run` of this release took 27 minutes on 8 cores, in which the `function` bench ran for 407 s, 381 s and 447 s at tt, slow and fast (20,178, 19,271 and 20,405 timepoints, printed in its log).
+Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 2.2 ms transient of the whole filter from power-up, with the ADC's sampler clocked from 1.1 ms and one period of its samples read from 1.2 ms, is its longest run and sets how long it takes. On a clean clone with an empty HOME, `make sim` took 8 minutes 37 seconds on 8 cores, its Python environment included. The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end. On a clean clone with an empty HOME, the `.ci/run` of this release took 27 minutes on 8 cores, in which the `function` bench ran for 407 s, 381 s and 447 s at tt, slow and fast (20,178, 19,271 and 20,405 timepoints, printed in its log).
 
 ```
 make sim
