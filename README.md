@@ -103,7 +103,7 @@ The macro (`layout/boslf.py`) stacks the trim DAC, turned a quarter, under the b
 
 Runs too long for CI are make targets, recorded in `doc/crossings.rst`. Each was run once on this release's drawn leaves, with the core, bias and buffer on their extractions and the trim DAC as its schematic, as `signoff/boslf.toml` simulates them.
 
-- `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies, without mismatch samples. All 84 runs were made, and every row held at every one of them.
+- `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies, without mismatch samples. All 84 runs were made, bench by bench with the target's own `signoff sim` command, and every row held at every one of them.
 - `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. All 30 hold at tt (9.881 kHz to 10.091 kHz, code 8), at ss with low R and C and 0 C (10.064 kHz to 10.366 kHz, code 0) and at ff with high R and C and 70 C (9.614 kHz to 9.743 kHz, code 15).
 - `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. The untrimmed cutoff spans 7.690 kHz to 13.362 kHz at 27 C, and with the code held the cutoff moves -0.27% to -0.67% over temperature, against the 0.5% aimed for, which stands in `signoff/pending`.
 - `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.288% and 3.409% (read from each sample's log), all under 3.5%. The untrimmed cutoff varies by 0.52% (1 sigma).
