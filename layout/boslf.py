@@ -18,7 +18,6 @@ MARGIN = 2 * RING_WIDTH + RING_GAP + CLEAR
 # spacing between leaves
 GAP = 6.0
 ABOVE_CORE = 4.0
-ROOM = 40.0
 
 # vertical tracks in the gap from its left edge, and trim pin tracks from the
 # DAC's left edge down to the bottom edge
@@ -109,8 +108,7 @@ def macro():
     inner_top = bias.box.top
     buffer_height = cells["boslf_buffer"][0].dbbox().height()
     buffer = Leaf(top, *cells["boslf_buffer"], MARGIN, inner_top - buffer_height, db.DTrans.M90)
-    # the buffer keeps ROOM free on its right for a filter of its own
-    if dac.box.top + ABOVE_CORE > buffer.box.bottom or buffer.box.right + ROOM > gap_left:
+    if dac.box.top + ABOVE_CORE > buffer.box.bottom or buffer.box.right > gap_left:
         raise ValueError("the buffer does not fit over the DAC")
     track = {net: gap_left + offset for net, offset in TRACK.items()}
 

@@ -12,8 +12,9 @@ TAP, PSDM, NSDM, LICON, MCON = (65, 44), (94, 20), (93, 44), (66, 44), (67, 44)
 # ----------------------------------------------------------------------------
 # Array devices have no guard ring and their gate contacts on one side, so
 # that they abut in long rows; tap strips between the rows tie the substrate.
-# A short dummy finger ends each row: the end units then see the same poly
-# pitch and diffusion as the inner ones, which is all their matching needs.
+# A short dummy finger ends each row: the end units then see a poly neighbour
+# at the same spacing and the same diffusion as the inner ones, which is all
+# their matching needs.
 # Each unit of a string is its own finger, and the midpoints are joined in li
 # across a diffusion break. A shared stripe would give a midpoint half the
 # junction of the schematic, and those floating nodes then stall a transient
@@ -360,9 +361,9 @@ def tracks(top, row, index_of, bus_x):
 def vbp_drains(top, row):
     """Lifts each vbp stripe to M4 over the row's tap channel; returns the channel line and the drains' x.
 
-    vbp moves at power-up, and a few attofarads from it into the floating
-    string midpoints stall a transient from zero. Its lines therefore run on M4
-    along the channels, over vss strips on M2 and M3 and the channel's vss bar.
+    vbp moves at power-up, so its lines run on M4 along the channels, over
+    vss strips on M2 and M3 and the channel's vss bar, away from the floating
+    nodes of the unit rows.
     """
     xs = [stripe.center().x for stripe, net in row.stripes if net == "vbp"]
     if not xs:
