@@ -73,7 +73,7 @@ spread-%: venv
 trim-mismatch: venv
 	signoff sim $(CONFIG) trim --corner tt --samples 30 -j $(JOBS) --out build/trim_mismatch
 
-# Trimmed cutoff over 30 fixed-seed mismatch samples at tt and the crossed extremes
+# Trimmed cutoff over 30 fixed-seed mismatch samples at tt and two crossed corners
 F3DB_CORNERS := tt slow_low_rc fast_high_rc
 
 f3db-mismatch: venv

@@ -348,9 +348,11 @@ schematic at each corner's code, the effective Gm at code 15 is 1.617 to
 ===============================
 
 ``make f3db-mismatch`` runs the ``ac`` bench over 30 fixed-seed samples at tt
-and at the two crossed extremes (``bench/mismatch.toml``). At tt every sample
-takes code 8, and at the extremes every sample sits at an end code, so its
-own Gm error reaches the cutoff unchecked. The results are given below.
+and at two crossed corners, ss with low R and C at 1.62 V and 0 C
+(slow_low_rc) and ff with high R and C at 1.98 V and 70 C (fast_high_rc)
+(``bench/mismatch.toml``). At tt every sample takes code 8, and at the two
+crossed corners every sample sits at an end code, so its own Gm error reaches
+the cutoff unchecked. The results are given below.
 
 .. list-table::
    :header-rows: 1

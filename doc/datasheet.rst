@@ -143,11 +143,12 @@ code and then lock it.
 
 The table below gives every row of the specification at the three sign-off
 corners. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V,
-0 C) and fast (ff with low R and C, 1.98 V, 70 C). The code is chosen at 27 C
-and 1.8 V for each process corner and held at the corner. Every figure in this
-table comes from the ``signoff run signoff/boslf.toml`` of the ``.ci/run`` of
-this release, with ``boslf_core``, ``boslf_bias`` and ``boslf_buffer``
-simulated on their extractions from the drawn layout, ``boslf_trim_dac`` as
+0 C) and fast (ff with low R and C, 1.98 V, 70 C). Except in the start-up
+row, the code is chosen at 27 C and 1.8 V for each process corner and held at
+the corner. Every figure in this table comes from the
+``signoff run signoff/boslf.toml`` of the ``.ci/run`` of this release, with
+``boslf_core``, ``boslf_bias`` and ``boslf_buffer`` simulated on their
+extractions from the drawn layout, ``boslf_trim_dac`` as
 its schematic with junction areas, and the top level's wiring from the
 macro's extraction. The text, tables and curves of sections 5 to 11 come
 from ``make datasheet`` (which runs ``make model-records``),
@@ -239,7 +240,7 @@ limits).
      - dB
      - ``function``
      - 43%
-   * - Settling after a 1 us supply ramp, within 2 mV
+   * - Settling after a 1 us supply ramp at the reset code 8, within 2 mV
      - at most 1000
      - 388
      - 541
@@ -320,11 +321,12 @@ of the kit the untrimmed cutoff lies between 7.690 kHz and 13.362 kHz at
 lies 0.27% to 0.67% under its value at 27 C. Over 30 fixed-seed mismatch
 samples at tt the largest step lies between 3.288% and 3.409%
 (``make trim-mismatch``). The trimmed cutoff of 30 samples stays within
-9.5 kHz to 10.5 kHz at tt (9.881 kHz to 10.091 kHz) and at both crossed
-extremes (``make f3db-mismatch``). At ss with low R and C, 1.62 V and 0 C,
-code 0 leaves no room and the samples lie between 10.064 kHz and 10.366 kHz.
-At ff with high R and C, 1.98 V and 70 C, code 15 holds them between
-9.614 kHz and 9.743 kHz.
+9.5 kHz to 10.5 kHz at tt (9.881 kHz to 10.091 kHz) and at the two crossed
+corners below (``make f3db-mismatch``). At ss with low R and C, 1.62 V and
+0 C, code 0 leaves no room and the samples lie between 10.064 kHz and
+10.366 kHz. At ff with high R and C, 1.98 V and 70 C, code 15 holds them
+between 9.614 kHz and 9.743 kHz. At ff with high R and C and 1.62 V, code 15
+leaves no room, and mismatch samples fall below 9.5 kHz.
 
 .. figure:: boslf_trim.png
 
@@ -539,12 +541,15 @@ filtered or taken from a quiet regulator.
 10. Start-up
 ============
 
-From a supply ramp of 1 us the output settles within 2 mV of its final value
-after 388 us at tt, 541 us at slow and 270 us at fast (``startup`` bench of
-``make datasheet`` with the core, bias and buffer extracted). After a 1 ms ramp it settles 172 us, 384 us and 0 us
-after the end of the ramp (a value of 0 means that the output had settled
-before the ramp ended). The bias starts from zero at every corner. Firmware
-must load the trim code after every reset of the register.
+The figures are taken with the trim pins at the reset code 8. From a supply
+ramp of 1 us the output settles within 2 mV of its final value after 388 us
+at tt, 541 us at slow and 270 us at fast (``startup`` bench of
+``make datasheet`` with the core, bias and buffer extracted). After a 1 ms
+ramp it settles 172 us, 384 us and 0 us after the end of the ramp (a value
+of 0 means that the output had settled before the ramp ended). At a corner's
+own code the output can take longer to settle (at fast, code 0). The bias
+starts from zero at every corner. Firmware must load the trim code after every
+reset of the register.
 
 .. figure:: boslf_startup.png
 

@@ -420,11 +420,11 @@ stand.
    and LVS found gn shorted to gq. The piece was kept at L 220, which puts
    the window 0.2% under the centre that L 215 would give.
 
-14. Trimmed cutoff at the crossed extremes
-==========================================
+14. Trimmed cutoff at two crossed corners
+=========================================
 
 At ss with low R and C, 1.62 V and 0 C the trim sits at code 0 and cannot
-take out a die's own Gm error. With the window centred, the crossed extremes
+take out a die's own Gm error. With the window centred, the two corners
 leave about 0.2 kHz from their nominal cutoff to each edge of the window, so
 three sigma of the cutoff must stay under about 0.07 kHz at code 0, where the
 degeneration is weakest (x = 0.62). Before this step the sigma there was
@@ -444,7 +444,7 @@ Each attempt below ran 30 fixed-seed samples of the ``ac`` bench with
    (512 um2) in place of W 8 L 4, with the core as a schematic: sigma
    0.075 kHz at slow_low_rc against 0.090 kHz for the same schematic before
    the change, and 0.036 kHz at fast_high_rc. The nominal cutoff moved 1.3%
-   down at both extremes.
+   down at both corners.
 
 14.3 Tails and diode drawn, window recentred
    The change of 14.2 drawn in the core, with R_b's trim piece at L 215, on

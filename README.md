@@ -52,7 +52,7 @@ The trim code comes from the register `boslf_trim_reg` (`rtl/boslf_trim_reg.sv`)
 
 ## 3. Results
 
-Every figure below comes from the filter with its core (`boslf_core`), bias (`boslf_bias`) and buffer (`boslf_buffer`) simulated on their extractions from the drawn layout, the trim DAC (`boslf_trim_dac`) as its schematic with junction areas, and the top level's wiring set from the macro's flat extraction. The DAC is drawn and signed off on its own extraction and inside the macro's. On its extraction the whole filter now powers up at tt and slow from both supply ramps, but at fast the 1 ms ramp still did not finish in 26 minutes, so the filter's benches keep the DAC's schematic, which stands in `signoff/pending`. The figures were taken from the `signoff run signoff/boslf.toml` of the `.ci/run` made on a clean clone of the commit they are published with. The code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 3% in hand, which is all that the span needed by the crossed corners leaves.
+Every figure below comes from the filter with its core (`boslf_core`), bias (`boslf_bias`) and buffer (`boslf_buffer`) simulated on their extractions from the drawn layout, the trim DAC (`boslf_trim_dac`) as its schematic with junction areas, and the top level's wiring set from the macro's flat extraction. The DAC is drawn and signed off on its own extraction and inside the macro's. On its extraction the whole filter now powers up at tt and slow from both supply ramps, but at fast the 1 ms ramp still did not finish in 26 minutes, so the filter's benches keep the DAC's schematic, which stands in `signoff/pending`. The figures were taken from the `signoff run signoff/boslf.toml` of the `.ci/run` made on a clean clone of the commit they are published with. Except in the two start-up rows, the code is chosen at 27 C and 1.8 V for each process corner and held at the corner. Corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, 0 C) and fast (ff with low R and C, 1.98 V, 70 C). The last column gives the margin at the worst corner as a share of the limit's width, for one-sided limits as a share of the limit, and for the two gain rows as a share of the gap between the limit and a gain of 1. The trim step has 3% in hand, which is all that the span needed by the crossed corners leaves.
 
 | Row | Limit | tt | slow | fast | Unit | Bench | Margin |
 |---|---|---|---|---|---|---|---|
@@ -69,8 +69,8 @@ Every figure below comes from the filter with its core (`boslf_core`), bias (`bo
 | Cutoff at the reset code, 27 C and 1.8 V | printed | 9.952 | 7.917 | 12.977 | kHz | `trim` |  |
 | Code chosen at 27 C and 1.8 V | printed | 8 | 15 | 0 | | `trim` | |
 | 1 kHz gain of the held ADC samples, from power-up | -1.0 to 0.5 | -0.178 | -0.140 | -0.203 | dB | `function` | 43% |
-| Settling after a 1 us ramp, within 2 mV of the DC output | at most 1000 | 388 | 541 | 270 | us | `startup` | 46% |
-| Settling after a 1 ms ramp, from the end of the ramp | at most 1000 | 172 | 384 | 0 | us | `startup` | 62% |
+| Settling after a 1 us ramp at the reset code 8, within 2 mV of the DC output | at most 1000 | 388 | 541 | 270 | us | `startup` | 46% |
+| Settling after a 1 ms ramp at the reset code 8, from the end of the ramp | at most 1000 | 172 | 384 | 0 | us | `startup` | 62% |
 | Buffer phase margin with 2 pF | at least 45 | 51.7 | 52.9 | 50.8 | deg | `stability` | 13% |
 | Buffer loop gain at 10 Hz, loop broken at its ports | at least 20 | 42.4 | 41.6 | 42.9 | dB | `stability` | 108% |
 | Damped integrator phase margin, code 15 | at least 60 | 89.2 | 89.4 | 89.1 | deg | `stability` | 48% |
@@ -104,7 +104,7 @@ The macro (`layout/boslf.py`) stacks the trim DAC, turned a quarter, under the b
 Runs too long for CI are make targets, recorded in `doc/crossings.rst`. Each was run once on this release's drawn leaves, with the core, bias and buffer on their extractions and the trim DAC as its schematic, as `signoff/boslf.toml` simulates them.
 
 - `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies, without mismatch samples. All 84 runs were made, bench by bench with the target's own `signoff sim` command, and every row held at every one of them.
-- `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. All 30 hold at tt (9.881 kHz to 10.091 kHz, code 8), at ss with low R and C and 0 C (10.064 kHz to 10.366 kHz, code 0) and at ff with high R and C and 70 C (9.614 kHz to 9.743 kHz, code 15).
+- `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. All 30 hold at tt (9.881 kHz to 10.091 kHz, code 8), at ss with low R and C, 1.62 V and 0 C (10.064 kHz to 10.366 kHz, code 0) and at ff with high R and C, 1.98 V and 70 C (9.614 kHz to 9.743 kHz, code 15).
 - `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. The untrimmed cutoff spans 7.690 kHz to 13.362 kHz at 27 C, and with the code held the cutoff moves -0.27% to -0.67% over temperature, against the 0.5% aimed for, which stands in `signoff/pending`.
 - `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.288% and 3.409% (read from each sample's log), all under 3.5%. The untrimmed cutoff varies by 0.52% (1 sigma).
 - `make model-records` fits the model at tt, slow and fast, runs the `thd` bench at 0.28 V, 0.33 V and 0.38 V common mode, and uses the model for THD against amplitude up to 120 mV and a sampled record of 8192 points at 80 kS/s. The model reads within -2.3 dB to +0.4 dB of the transistors at 60 mV. These are model figures, in section 8 of the datasheet.
