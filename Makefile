@@ -73,8 +73,8 @@ spread-%: venv
 trim-mismatch: venv
 	signoff sim $(CONFIG) trim --corner tt --samples 30 -j $(JOBS) --out build/trim_mismatch
 
-# Trimmed cutoff over 30 fixed-seed mismatch samples at tt and two crossed corners
-F3DB_CORNERS := tt slow_low_rc fast_high_rc
+# Trimmed cutoff over 30 fixed-seed mismatch samples at tt and four crossed corners
+F3DB_CORNERS := tt slow_low_rc fast_high_rc slow_low_rc_high fast_high_rc_low_cold
 
 f3db-mismatch: venv
 	@failed=0; \

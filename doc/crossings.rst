@@ -348,11 +348,16 @@ schematic at each corner's code, the effective Gm at code 15 is 1.617 to
 ===============================
 
 ``make f3db-mismatch`` runs the ``ac`` bench over 30 fixed-seed samples at tt
-and at two crossed corners, ss with low R and C at 1.62 V and 0 C
-(slow_low_rc) and ff with high R and C at 1.98 V and 70 C (fast_high_rc)
-(``bench/mismatch.toml``). At tt every sample takes code 8, and at the two
-crossed corners every sample sits at an end code, so its own Gm error reaches
-the cutoff unchecked. The results are given below.
+and at four crossed corners (``bench/mismatch.toml``): ss with low R and C at
+0 C and at 1.62 V (slow_low_rc) and 1.98 V (slow_low_rc_high), and ff with
+high R and C at 1.98 V and 70 C (fast_high_rc) and at 1.62 V and 0 C
+(fast_high_rc_low_cold). The held cutoff rises with the supply, so the last
+two of each pair sit nearest the window's edges. At tt every sample takes
+code 8, and at the crossed corners every sample sits at an end code, so its
+own Gm error reaches the cutoff unchecked. The rows of slow_low_rc_high and
+fast_high_rc_low_cold come from the target's own ``signoff sim`` command run
+for those two corners alone, with 8 cores, on the build of the clean
+``.ci/run`` of commit 7be0c05. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -381,12 +386,31 @@ the cutoff unchecked. The results are given below.
      - 9.614 to 9.743
      - 0.034
      - 30 of 30
+   * - slow_low_rc_high
+     - 0
+     - 10.371
+     - 10.274 to 10.573
+     - 0.074
+     - 26 of 30
+   * - fast_high_rc_low_cold
+     - 15
+     - 9.530
+     - 9.475 to 9.629
+     - 0.040
+     - 26 of 30
 
-Every sample holds the window at all three corners. The thinnest margin is
-0.114 kHz at fast_high_rc (sample 25, 3.4 sigma), and the highest
-sample at slow_low_rc keeps 0.134 kHz below 10.5 kHz (sample 18, 1.8 sigma).
-The passband deviation of the worst sample is 0.068 dB at tt, 0.086 dB at
-slow_low_rc and 0.064 dB at fast_high_rc, against the 0.5 dB limit.
+Every sample holds the window at tt, slow_low_rc and fast_high_rc. The
+thinnest margin there is 0.114 kHz at fast_high_rc (sample 25, 3.4 sigma),
+and the highest sample at slow_low_rc keeps 0.134 kHz below 10.5 kHz
+(sample 18, 1.8 sigma). At the two far-supply corners the end code leaves
+too little room, and 4 of 30 samples fall outside the window at each: the
+highest at slow_low_rc_high reaches 10.573 kHz (sample 18) and the lowest at
+fast_high_rc_low_cold 9.475 kHz (sample 28). These two misses stand in
+``signoff/pending`` (``doc/failures.rst`` 14.4), and ``make f3db-mismatch``
+exits with an error while they do. The passband deviation of the worst
+sample is 0.068 dB at tt, 0.086 dB at slow_low_rc, 0.064 dB at fast_high_rc,
+0.082 dB at slow_low_rc_high and 0.066 dB at fast_high_rc_low_cold, against
+the 0.5 dB limit.
 
 5. Model records
 ================

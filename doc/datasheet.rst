@@ -326,7 +326,10 @@ corners below (``make f3db-mismatch``). At ss with low R and C, 1.62 V and
 0 C, code 0 leaves no room and the samples lie between 10.064 kHz and
 10.366 kHz. At ff with high R and C, 1.98 V and 70 C, code 15 holds them
 between 9.614 kHz and 9.743 kHz. At ff with high R and C and 1.62 V, code 15
-leaves no room, and mismatch samples fall below 9.5 kHz.
+leaves no room, and mismatch samples fall below 9.5 kHz: at 0 C, 4 of 30 lie
+between 9.475 kHz and 9.629 kHz. At ss with low R and C and 1.98 V, code 0
+leaves no room, and at 0 C 4 of 30 lie between 10.274 kHz and 10.573 kHz,
+above the window.
 
 .. figure:: boslf_trim.png
 

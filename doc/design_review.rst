@@ -187,7 +187,7 @@ worked by hand there, or found in the runs of the first circuit.
      - major
      - Bias pair at 260 um2 per device, the PMOS bias cells at W 8 L 8, the
        OTA tail and DAC diode at 128 um2.
-     - ``make f3db-mismatch`` (30 samples at tt and at two crossed
+     - ``make f3db-mismatch`` (30 samples at tt and at four crossed
        corners, the count inside 9.5 kHz to 10.5 kHz).
    * - At code 15, 70 C and high R the OTA mirror left 0.12 V to 0.13 V
        across its output device and the DC gain at a 0.21 V input fell to

@@ -420,7 +420,7 @@ stand.
    and LVS found gn shorted to gq. The piece was kept at L 220, which puts
    the window 0.2% under the centre that L 215 would give.
 
-14. Trimmed cutoff at two crossed corners
+14. Trimmed cutoff at the crossed corners
 =========================================
 
 At ss with low R and C, 1.62 V and 0 C the trim sits at code 0 and cannot
@@ -452,6 +452,17 @@ Each attempt below ran 30 fixed-seed samples of the ``ac`` bench with
    to 9.726 kHz at fast_high_rc, 30 of 30 inside the window at both. This is
    the change taken into the design, with the trim piece kept at L 220 (entry
    13.4). The run on the drawn leaves is recorded in ``doc/crossings.rst``.
+
+14.4 The far-supply crossings, open
+   ``make f3db-mismatch`` ran only the crossed corners at their own supply.
+   The held cutoff rises with the supply, 2.0% from 1.62 V to 1.98 V at ss
+   with low R and C and 0 C, and 0.9% at ff with high R and C and 70 C
+   (``make crossings``), so the other supply of each pairing sits nearer
+   the window's edge: nominal 10.371 kHz at slow_low_rc_high and 9.530 kHz
+   at ff with high R and C, 1.62 V and 0 C. At the end codes the samples
+   spread with sigma 0.074 kHz and 0.040 kHz, and 4 of 30 fall outside the
+   window at each (``make f3db-mismatch``, which now runs both corners).
+   Not mended: the two misses stand in ``signoff/pending``.
 
 15. The whole filter on the drawn leaves
 ========================================

@@ -104,7 +104,7 @@ The macro (`layout/boslf.py`) stacks the trim DAC, turned a quarter, under the b
 Runs too long for CI are make targets, recorded in `doc/crossings.rst`. Each was run once on this release's drawn leaves, with the core, bias and buffer on their extractions and the trim DAC as its schematic, as `signoff/boslf.toml` simulates them.
 
 - `make crossings` runs twelve benches at seven corners that cross the sign-off pairings, the far ones at both supplies, without mismatch samples. All 84 runs were made, bench by bench with the target's own `signoff sim` command, and every row held at every one of them.
-- `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. All 30 hold at tt (9.881 kHz to 10.091 kHz, code 8), at ss with low R and C, 1.62 V and 0 C (10.064 kHz to 10.366 kHz, code 0) and at ff with high R and C, 1.98 V and 70 C (9.614 kHz to 9.743 kHz, code 15).
+- `make f3db-mismatch` gives the trimmed cutoff over 30 fixed-seed samples. All 30 hold at tt (9.881 kHz to 10.091 kHz, code 8), at ss with low R and C, 1.62 V and 0 C (10.064 kHz to 10.366 kHz, code 0) and at ff with high R and C, 1.98 V and 70 C (9.614 kHz to 9.743 kHz, code 15). At the same pairings with the other supply and 0 C, 4 of 30 fall outside the window at each: 10.274 kHz to 10.573 kHz at ss with low R and C and 1.98 V (code 0), and 9.475 kHz to 9.629 kHz at ff with high R and C and 1.62 V (code 15). These two corners were run alone with the target's command on the build of the clean `.ci/run` of commit 7be0c05, and stand in `signoff/pending`.
 - `make spread` runs the trim bench over every process and R/C combination at 0 C, 27 C and 70 C. The untrimmed cutoff spans 7.690 kHz to 13.362 kHz at 27 C, and with the code held the cutoff moves -0.27% to -0.67% over temperature, against the 0.5% aimed for, which stands in `signoff/pending`.
 - `make trim-mismatch` gives the largest step of 30 fixed-seed samples at tt between 3.288% and 3.409% (read from each sample's log), all under 3.5%. The untrimmed cutoff varies by 0.52% (1 sigma).
 - `make model-records` fits the model at tt, slow and fast, runs the `thd` bench at 0.28 V, 0.33 V and 0.38 V common mode, and uses the model for THD against amplitude up to 120 mV and a sampled record of 8192 points at 80 kS/s. The model reads within -2.3 dB to +0.4 dB of the transistors at 60 mV. These are model figures, in section 8 of the datasheet.
@@ -141,7 +141,7 @@ The IP ships the views below. The datasheet, `doc/datasheet.rst`, gives the figu
 
 ## 5. Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 2.2 ms transient of the whole filter from power-up, with the ADC's sampler clocked from 1.1 ms and one period of its samples read from 1.2 ms, is its longest run and sets how long it takes. On a clean clone with an empty HOME, `make sim` took 8 minutes 37 seconds on 8 cores, its Python environment included. The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end. On a clean clone with an empty HOME, the `.ci/run` of this release took 27 minutes on 8 cores, in which the `function` bench ran for 407 s, 381 s and 447 s at tt, slow and fast (20,178, 19,271 and 20,405 timepoints, printed in its log).
+Two commands do all the set-up on a fresh machine. The first builds the five layouts (about a minute) and the model, then runs every bench of `signoff/boslf.toml` at the typical corner in one `signoff sim` call over the machine's cores, and prints one table when the last bench ends. The `function` bench, a 2.2 ms transient of the whole filter from power-up, with the ADC's sampler clocked from 1.1 ms and one period of its samples read from 1.2 ms, is its longest run and sets how long it takes. On a clean clone with an empty HOME, `make sim` took 8 minutes 37 seconds on 8 cores, its Python environment included. The second runs the Python tests and then every configuration in `signoff/` in two streams side by side (the filter on six cores, the drawn leaves, the macro and the differential mode one after another on two), printing each log whole at the end. On a clean clone of commit 7be0c05 with an empty HOME, the `.ci/run` took 47 minutes on 8 cores, in which the `function` bench ran for 651 s, 626 s and 671 s at tt, slow and fast (20,178, 19,271 and 20,405 timepoints, printed in its log). The run before it, on commit 176c06d, took 27 minutes, with the `function` bench at 407 s, 381 s and 447 s over the same counts of timepoints.
 
 ```
 make sim
